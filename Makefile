@@ -1,0 +1,63 @@
+# monsteer: build every netlist from source, run the main bench, run the tests and the sign-off.
+#   make            netlists (xschem, Yosys), stimuli, then the func bench at typical
+#   make test       measurement tests (pytest), then `signoff run` on every configuration in signoff/
+#   make blocks     the driver and VLO block benches at every corner and at ss with AVDD 3.6 V
+#   make sfdr95-corners   the stretch row's corner sweep (recorded in doc/, not run by CI)
+#   make step-check       sfdr23 at tt with a 10 ps maximum step, against the bench's 25 ps
+SHELL := /bin/bash
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export PDK := ihp-sg13g2
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+LEAVES := bias clkdrv swdrv cellsw csarray rload
+NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(LEAVES))) build/netlist/ctrl.spice
+STIMULI := benches/stim/func.inc benches/stim/func_codes.txt benches/stim/sfdr23.inc benches/stim/sfdr95.inc benches/stim/static.inc benches/stim/static_codes.txt
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all netlists stimuli test pytest signoff blocks sfdr95-corners step-check clean
+all: netlists stimuli
+	signoff sim signoff/monsteer.toml func --corner tt
+
+netlists: $(NETLISTS)
+stimuli: $(STIMULI)
+
+# xschem wants $(HOME)/.xschem; several netlisters started together need the memory undo.
+# xschem's exit code is not its verdict here: the netlist must hold the cell's .subckt, and the log no error.
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p $(@D) "$(HOME)/.xschem"
+	@rm -f $@
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o $(abspath $(@D)) -N $(notdir $@) $< > build/netlist/$*.xschem.log 2>&1 || true
+	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no .subckt $* (see build/netlist/$*.xschem.log)"; exit 1; }
+	@! grep -qi 'error' build/netlist/$*.xschem.log || { cat build/netlist/$*.xschem.log; exit 1; }
+
+# the array's schematic is generated (its first lines say so); the generator is the source
+xschem/csarray.sch: xschem/gen_csarray.py
+	$(PYTHON) $<
+
+include rtl/ctrl.mk
+
+$(STIMULI) &: benches/make_stimuli.py measure/stimulus.py
+	$(PYTHON) benches/make_stimuli.py
+
+test: pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlists stimuli
+	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+
+blocks: netlists
+	signoff sim signoff/monsteer.toml drv vlo --corner tt,ss_cold,ff_hot
+	signoff sim signoff/monsteer.toml drv vlo --corner ss_cold --at vdd=3.6
+
+sfdr95-corners: netlists stimuli
+	signoff sim signoff/monsteer.toml sfdr95 --corner tt,ss_cold,ff_hot
+
+step-check: netlists stimuli
+	signoff sim signoff/monsteer.toml sfdr23 --corner tt --at maxstep=1e-11
+
+clean:
+	rm -rf build

@@ -1,0 +1,52 @@
+* fullscale: full-scale current at codes 0 and 255 on dac_core + rload, through 0 V ammeters (R3)
+* CLK held low (latches transparent), T/B from bench sources through 1.5 kohm. At code 255 every unit
+* is steered to IOP, at code 0 to ION; each gives one value of ifs_ma, and both are judged.
+.include ../spice/dac_core.spice
+.include ../build/netlist/rload.spice
+.include common_supplies.inc
+
+.param dvdd=1.2
+Vclk clks 0 0
+Rclk clks clk 200
+Vpd pds 0 0
+Rpd pds pd 1.5k
+* one source level for all 19 lines: all high (code 255) or all low (code 0)
+Vsel sel 0 0
+Bcode codes 0 V = V(sel) * V(dvdd)
+RT14 codes t14 1.5k
+RT13 codes t13 1.5k
+RT12 codes t12 1.5k
+RT11 codes t11 1.5k
+RT10 codes t10 1.5k
+RT9 codes t9 1.5k
+RT8 codes t8 1.5k
+RT7 codes t7 1.5k
+RT6 codes t6 1.5k
+RT5 codes t5 1.5k
+RT4 codes t4 1.5k
+RT3 codes t3 1.5k
+RT2 codes t2 1.5k
+RT1 codes t1 1.5k
+RT0 codes t0 1.5k
+RB3 codes b3 1.5k
+RB2 codes b2 1.5k
+RB1 codes b1 1.5k
+RB0 codes b0 1.5k
+
+Xdut avdd 0 dvdd 0 clk pd iref t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0 b3 b2 b1 b0
++ iop ion dac_core
+Viop outp iop 0
+Vion outn ion 0
+Xload avdd outp outn rload
+
+.control
+save i(viop) i(vion)
+dc vsel 0 1 1
+let ion0 = i(vion)[0] * 1000
+let iop255 = i(viop)[1] * 1000
+let ion255 = i(vion)[1] * 1e6
+echo "ifs_ma = $&iop255"
+echo "ifs_ma = $&ion0"
+echo "leak_off_ua = $&ion255"
+.endc
+.end

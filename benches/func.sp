@@ -1,0 +1,37 @@
+* func: the whole macro (ctrl + dac_core + rload) at 200 MS/s from reset through 32 codes
+* Codes 0 and 255 are among them; one sample a code at CLK's rising edge, half a period after the
+* cells switched (R3); the post script draws the endpoint line through the samples at 0 and 255 and
+* prints the worst sampled error in LSB. D and RST_N come through 1.5 kohm with 100 ps edges; CLK
+* through 200 ohm.
+.include ../spice/monsteer.spice
+.include stim/func.inc
+.include common_supplies.inc
+.param dvdd=1.2
+
+Vclk clks 0 PULSE(0 {dvdd} 1n 100p 100p 2.4n 5n)
+Rclk clks clk 200
+Vrst rsts 0 PWL(0 0 13.5n 0 13.6n {dvdd})
+Rrst rsts rst_n 1.5k
+Vpd pds 0 0
+Rpd pds pd 1.5k
+RD7 d7s d7 1.5k
+RD6 d6s d6 1.5k
+RD5 d5s d5 1.5k
+RD4 d4s d4 1.5k
+RD3 d3s d3 1.5k
+RD2 d2s d2 1.5k
+RD1 d1s d1 1.5k
+RD0 d0s d0 1.5k
+
+Xdut avdd 0 dvdd 0 clk rst_n pd d7 d6 d5 d4 d3 d2 d1 d0 iref outp outn monsteer
+
+* maximum step 50 ps: the figure is read 2.5 ns after each switching edge
+.tran 10p {tstop} 0 50p
+.control
+set wr_singlescale
+set wr_vecnames
+save v(outp) v(outn) v(clk)
+run
+wrdata func.txt v(outn)-v(outp) v(clk)
+.endc
+.end

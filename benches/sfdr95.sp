@@ -1,0 +1,38 @@
+* sfdr95: 95.3125 MHz full-scale tone at 200 MS/s through the whole macro, with its power (R7)
+* D comes from PWL sources (benches/stim/sfdr95.inc) through 1.5 kohm, 100 ps edges; ctrl registers
+* each code on CLK's rising edge. Power is every supply's average over the 128-sample record: AVDD,
+* DVDD and the reference's own supply.
+.include ../spice/monsteer.spice
+.include stim/sfdr95.inc
+.include common_supplies.inc
+.param dvdd=1.2
+
+Vclk clks 0 PULSE(0 {dvdd} 1n 100p 100p 2.4n 5n)
+Rclk clks clk 200
+Vrst rsts 0 PWL(0 0 13.5n 0 13.6n {dvdd})
+Rrst rsts rst_n 1.5k
+Vpd pds 0 0
+Rpd pds pd 1.5k
+RD7 d7s d7 1.5k
+RD6 d6s d6 1.5k
+RD5 d5s d5 1.5k
+RD4 d4s d4 1.5k
+RD3 d3s d3 1.5k
+RD2 d2s d2 1.5k
+RD1 d1s d1 1.5k
+RD0 d0s d0 1.5k
+
+Xdut avdd 0 dvdd 0 clk rst_n pd d7 d6 d5 d4 d3 d2 d1 d0 iref outp outn monsteer
+
+.save v(outp) v(outn) v(avdd) v(dvdd) v(refsup) i(vavdd) i(vdvdd) i(vrefsup)
+* maximum step 25 ps, as sfdr23
+.tran 10p {tstop} 0 25p
+.meas tran ptot avg par('-(i(vavdd)*v(avdd) + i(vdvdd)*v(dvdd) + i(vrefsup)*v(refsup))') from={t0} to={t0+640n}
+.meas tran power_mw param='ptot*1000'
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata sfdr95.txt v(outn)-v(outp)
+.endc
+.end

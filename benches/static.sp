@@ -1,0 +1,54 @@
+* static: the transfer of all 256 codes on dac_core + rload (INL, DNL; the architecture's R5)
+* CLK is held low, so every swdrv latch is transparent and its outputs follow T/B. T/B come from
+* bench sources at DVDD levels through a standard cell's output resistance (1.5 kohm), stepping
+* through the 256 codes in an order that flips one line a step (benches/stim/static.inc), each held
+* 4 ns and read 3.9 ns after its step, when the output has settled to far below 0.01 LSB: one
+* settled point per code, taken from a transient because a DC sweep needed gmin stepping at every
+* code (see doc/failures.md). 0 V ammeters between dac_core's IOP/ION and the output nodes give the
+* absolute currents (R3).
+.include ../spice/dac_core.spice
+.include ../build/netlist/rload.spice
+.include stim/static.inc
+.include common_supplies.inc
+.param dvdd=1.2
+
+Vclk clks 0 0
+Rclk clks clk 200
+Vpd pds 0 0
+Rpd pds pd 1.5k
+RT14 t14s t14 1.5k
+RT13 t13s t13 1.5k
+RT12 t12s t12 1.5k
+RT11 t11s t11 1.5k
+RT10 t10s t10 1.5k
+RT9 t9s t9 1.5k
+RT8 t8s t8 1.5k
+RT7 t7s t7 1.5k
+RT6 t6s t6 1.5k
+RT5 t5s t5 1.5k
+RT4 t4s t4 1.5k
+RT3 t3s t3 1.5k
+RT2 t2s t2 1.5k
+RT1 t1s t1 1.5k
+RT0 t0s t0 1.5k
+RB3 b3s b3 1.5k
+RB2 b2s b2 1.5k
+RB1 b1s b1 1.5k
+RB0 b0s b0 1.5k
+
+Xdut avdd 0 dvdd 0 clk pd iref t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0 b3 b2 b1 b0
++ iop ion dac_core
+Viop outp iop 0
+Vion outn ion 0
+Xload avdd outp outn rload
+
+* maximum step 0.5 ns: the figure is read at the end of each settled step
+.tran 10p {tstop} 0 0.5n
+.control
+set wr_singlescale
+set wr_vecnames
+save i(viop) i(vion)
+run
+wrdata static.txt i(viop) i(vion)
+.endc
+.end

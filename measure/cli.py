@@ -1,0 +1,66 @@
+"""Command line: python3 -m measure.cli KIND FILE [options].
+
+Prints each figure as `name = number` on stdout; on any bad input prints one line on stderr and
+exits non-zero (1 for a refused input, 2 for bad arguments).
+
+    static FILE                                   inl_lsb, dnl_lsb, ifs_ma
+    func   FILE --codes CODESFILE                 err_lsb, n_samples
+    sfdr   FILE --fin F --t0 T0 [--fs 200e6] [--n 128] [--os 16]   sfdr_dbc, sndr_db
+    wakeup FILE --ref REFFILE --release T         t_wake_us, final_err_lsb
+"""
+import argparse
+import sys
+
+from . import MeasureError
+from . import func, sfdr, static, wakeup
+
+
+class Parser(argparse.ArgumentParser):
+    def error(self, message):
+        print(f"measure: {message}", file=sys.stderr)
+        sys.exit(2)
+
+
+def parser():
+    p = Parser(prog="python3 -m measure.cli", description=__doc__.splitlines()[0])
+    sub = p.add_subparsers(dest="kind", required=True, parser_class=Parser)
+    s = sub.add_parser("static", help="INL, DNL and full scale from a DC sweep")
+    s.add_argument("file")
+    s = sub.add_parser("func", help="worst sampled error through the whole circuit")
+    s.add_argument("file")
+    s.add_argument("--codes", required=True)
+    s = sub.add_parser("sfdr", help="SFDR and SNDR of a coherent tone")
+    s.add_argument("file")
+    s.add_argument("--fs", type=float, default=200e6)
+    s.add_argument("--n", type=int, default=128)
+    s.add_argument("--fin", type=float, required=True)
+    s.add_argument("--t0", type=float, required=True)
+    s.add_argument("--os", type=int, default=sfdr.MIN_OVERSAMPLING)
+    s = sub.add_parser("wakeup", help="wake-up time from power-down release")
+    s.add_argument("file")
+    s.add_argument("--ref", required=True)
+    s.add_argument("--release", type=float, required=True)
+    return p
+
+
+def main(argv=None):
+    a = parser().parse_args(argv)
+    try:
+        if a.kind == "static":
+            r = static.run(a.file)
+        elif a.kind == "func":
+            r = func.run(a.file, a.codes)
+        elif a.kind == "sfdr":
+            r = sfdr.run(a.file, a.fs, a.n, a.fin, a.t0, a.os)
+        else:
+            r = wakeup.run(a.file, a.ref, a.release)
+    except MeasureError as e:
+        print(f"measure {a.kind}: {e}", file=sys.stderr)
+        return 1
+    for name, value in r.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

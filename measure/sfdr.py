@@ -1,0 +1,78 @@
+"""SFDR and SNDR of a coherent tone from the continuous output.
+
+Waveform columns: time, vout. The output is resampled by linear interpolation at `os` points a
+sample (at least 16), uniformly over the n samples that start at t0: the points
+t0 + j / (os fs), j = 0 .. n os - 1, so glitches and settling between the clock edges count.
+The record must cover [t0, t0 + n / fs]. The resampled record is transformed (n os points, no
+window: the tone is coherent), and bin b is the frequency b fs / n.
+
+Bins counted: 1 .. n/2, that is from the first bin above DC up to fs/2. The DC bin is excluded.
+Content above fs/2 (the hold's images, harmonics that lie above fs/2 in the continuous output) is
+outside the band and not counted; sampled-data aliases of the code errors lie inside it and are.
+    fundamental: bin k = fin n / fs, which must be an integer (coherent) with 1 <= k < n/2;
+    sfdr_dbc = fundamental power over the largest other bin in 1 .. n/2;
+    sndr_db  = fundamental power over the sum of all other bins in 1 .. n/2.
+
+k must share no factor with n. Otherwise the record repeats every n / gcd(k, n) samples, the
+code errors fall on a few bins only, and a harmonic folds onto the fundamental itself (k = 16 of
+128: the 9th harmonic, bin 144, folds to bin 16), where it would hide in the fundamental's power.
+With k and n coprime, harmonic h folds onto bin k only for h = 1 (mod n).
+"""
+import math
+
+import numpy as np
+
+from . import MeasureError
+from . import wave
+
+MIN_OVERSAMPLING = 16
+
+
+def tone_bin(fs, n, fin):
+    """Return the fundamental's bin k, refusing a tone that isn't coherent or is mishandled."""
+    if not (fs > 0 and fin > 0 and n >= 4):
+        raise MeasureError("fs, fin must be positive and n at least 4")
+    kf = fin * n / fs
+    k = int(round(kf))
+    if abs(kf - k) > 1e-6:
+        raise MeasureError(f"fin = {fin:g} Hz is not coherent: fin n / fs = {kf:.6f} is not an "
+                           "integer")
+    if not 1 <= k < n // 2:
+        raise MeasureError(f"the tone's bin {k} is not within 1 .. n/2 - 1 = {n // 2 - 1}")
+    if math.gcd(k, n) != 1:
+        raise MeasureError(f"the tone's bin {k} shares the factor {math.gcd(k, n)} with n = {n}: "
+                           "harmonics fold onto the fundamental")
+    return k
+
+
+def spectrum(t, v, fs, n, t0, os=MIN_OVERSAMPLING):
+    """Resample v(t) at os points a sample over n samples from t0; return the bin powers 0..n/2."""
+    if os < MIN_OVERSAMPLING:
+        raise MeasureError(f"resampling at {os} points a sample; at least {MIN_OVERSAMPLING}")
+    t_end = t0 + n / fs
+    tol = 1e-6 / fs
+    if t[0] > t0 + tol or t[-1] < t_end - tol:
+        raise MeasureError(f"the record ({t[0]:.6g} .. {t[-1]:.6g} s) does not cover the window "
+                           f"{t0:.6g} .. {t_end:.6g} s (truncated?)")
+    tr = t0 + np.arange(n * os) / (fs * os)
+    x = np.interp(tr, t, v)
+    power = np.abs(np.fft.rfft(x)) ** 2
+    return power[: n // 2 + 1]
+
+
+def tone_figures(power, k):
+    """sfdr_dbc and sndr_db from bin powers 0..n/2 with the fundamental at bin k."""
+    band = power[1:]                        # bins 1 .. n/2; DC excluded
+    fund = band[k - 1]
+    others = np.delete(band, k - 1)
+    if not fund > 0 or not np.max(others) > 0:
+        raise MeasureError("no tone or no spur in the record: a flat or pure output")
+    return {"sfdr_dbc": float(10 * np.log10(fund / np.max(others))),
+            "sndr_db": float(10 * np.log10(fund / np.sum(others)))}
+
+
+def run(path, fs, n, fin, t0, os=MIN_OVERSAMPLING):
+    k = tone_bin(fs, n, fin)
+    _, data = wave.read(path, 2, "sfdr waveform")
+    power = spectrum(data[:, 0], data[:, 1], fs, n, t0, os)
+    return tone_figures(power, k)

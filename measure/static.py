@@ -1,0 +1,42 @@
+"""Static linearity from a DC sweep of the 256 codes.
+
+Columns: code, i_op, i_on (A). The output y = i_op - i_on rises with code (architecture,
+"Output sign and scale (R3)"). Endpoint line through y(0) and y(255):
+    LSB = (y255 - y0) / 255
+    INL_k = (y_k - y0) / LSB - k
+    DNL_k = (y_k - y_(k-1)) / LSB - 1
+Full scale: at code 255 i_op = 255 I_u and i_on = 0, at code 0 the reverse, so
+(y255 - y0) / 2 = 255 I_u = I_FS.
+"""
+import numpy as np
+
+from . import MeasureError
+from . import wave
+
+NCODES = 256
+
+
+def linearity(code, i_op, i_on):
+    """Return a dict of inl_lsb, dnl_lsb (worst magnitudes), ifs_ma, and the arrays inl, dnl."""
+    code = np.asarray(code, dtype=float)
+    if len(code) != NCODES or not np.allclose(code, np.arange(NCODES), rtol=0, atol=1e-6):
+        raise MeasureError("the codes must be exactly 0..255, each once, in order")
+    y = np.asarray(i_op, dtype=float) - np.asarray(i_on, dtype=float)
+    span = y[-1] - y[0]
+    if not span > 0:
+        raise MeasureError(f"output does not rise with code: y(255) - y(0) = {span:.4g} A "
+                           "(swapped polarity?)")
+    lsb = span / (NCODES - 1)
+    k = np.arange(NCODES)
+    inl = (y - y[0]) / lsb - k
+    dnl = np.diff(y) / lsb - 1.0
+    return {"inl_lsb": float(np.max(np.abs(inl))),
+            "dnl_lsb": float(np.max(np.abs(dnl))),
+            "ifs_ma": float(span / 2 * 1e3),
+            "inl": inl, "dnl": dnl}
+
+
+def run(path):
+    _, data = wave.read(path, 3, "static sweep")
+    r = linearity(data[:, 0], data[:, 1], data[:, 2])
+    return {"inl_lsb": r["inl_lsb"], "dnl_lsb": r["dnl_lsb"], "ifs_ma": r["ifs_ma"]}

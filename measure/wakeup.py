@@ -1,0 +1,68 @@
+"""Wake-up time from power-down release to within 0.5 LSB of the mid-scale output.
+
+Both files have columns time, va (= V(AVDD) - V(OUTP)), vb (= V(AVDD) - V(OUTN)), vclk. The
+reference file is a run at the same corner with PD low throughout and code 0x80. Following the
+architecture ("Wake-up (R4)"), each output is sampled once a clock, at CLK's rising edges, so that a
+ripple at the clock rate does not count as an error:
+    target per side = mean of the reference's last 20 samples;
+    one LSB per side = target / units: 128 for va (IOP sinks 128 units at 0x80), 127 for vb;
+    t_wake = time of the first sample from which on every sample of the wake run is within
+             +-0.5 LSB of the target on both sides, minus the release time T (an upper bound: the
+             output was still outside at the sample before it). If the last sample is outside,
+             t_wake = the run's end minus T, so an output that never settles fails a limit
+             instead of reading as zero.
+    final_err_lsb = worst of |mean of the wake run's last 20 samples - target| / LSB.
+"""
+import numpy as np
+
+from . import MeasureError
+from . import wave
+
+UNITS = (128, 127)     # units sunk at IOP and at ION for code 0x80
+N_FINAL = 20
+
+
+def sample(t, va, vb, vclk, what):
+    edges = wave.rising_edges(t, vclk, f"{what} vclk")
+    edges = edges[(edges >= t[0]) & (edges <= t[-1])]
+    if len(edges) < N_FINAL:
+        raise MeasureError(f"{what} has {len(edges)} CLK rising edges; needs at least {N_FINAL}")
+    return edges, np.interp(edges, t, va), np.interp(edges, t, vb)
+
+
+def wake_time(wake, ref, release):
+    """wake, ref: (t, va, vb, vclk) arrays. Return t_wake_us, final_err_lsb."""
+    _, ra, rb = sample(*ref, "reference run")
+    te, wa, wb = sample(*wake, "wake run")
+    t_end = float(wake[0][-1])
+    if not wake[0][0] <= release < t_end:
+        raise MeasureError(f"release time {release:g} s is outside the wake run")
+    targets = (float(np.mean(ra[-N_FINAL:])), float(np.mean(rb[-N_FINAL:])))
+    lsbs = []
+    for target, units in zip(targets, UNITS):
+        if not target > 0:
+            raise MeasureError(f"reference output {target:.4g} V is not positive: no current in "
+                               "the reference run (or swapped sides)")
+        lsbs.append(target / units)
+    after = te > release
+    if not np.any(after):
+        raise MeasureError("no CLK rising edge after the release time")
+    te, wa, wb = te[after], wa[after], wb[after]
+    inside = (np.abs(wa - targets[0]) <= 0.5 * lsbs[0]) & (np.abs(wb - targets[1]) <= 0.5 * lsbs[1])
+    if not inside[-1]:
+        t_wake = t_end - release
+    else:
+        outside = np.nonzero(~inside)[0]
+        first = outside[-1] + 1 if len(outside) else 0
+        t_wake = float(te[first]) - release
+    if len(wa) < N_FINAL:
+        raise MeasureError(f"only {len(wa)} samples after release; needs at least {N_FINAL}")
+    final = max(abs(np.mean(w[-N_FINAL:]) - target) / lsb
+                for w, target, lsb in zip((wa, wb), targets, lsbs))
+    return {"t_wake_us": t_wake * 1e6, "final_err_lsb": float(final)}
+
+
+def run(path, ref_path, release):
+    _, w = wave.read(path, 4, "wake-up waveform")
+    _, r = wave.read(ref_path, 4, "reference waveform")
+    return wake_time(tuple(w[:, i] for i in range(4)), tuple(r[:, i] for i in range(4)), release)

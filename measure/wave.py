@@ -1,0 +1,73 @@
+"""Reading ngspice `wrdata` files (`set wr_singlescale`, `set wr_vecnames`).
+
+The file is a header line of vector names, then rows of numbers; the first column is the scale
+(time, or the swept value). read() refuses a missing or empty file, a header with numbers in it,
+no rows, a non-numeric or short row, NaN or infinity, a scale that does not rise strictly, and
+fewer columns than the caller needs.
+"""
+import math
+
+import numpy as np
+
+from . import MeasureError
+
+
+def read(path, ncols, what="waveform"):
+    """Return (names, data): the header's names and an array of shape (rows, columns).
+
+    ncols is the least number of columns (scale included) that the caller needs.
+    """
+    try:
+        with open(path) as f:
+            lines = f.read().splitlines()
+    except OSError as e:
+        raise MeasureError(f"{what} file {path}: {e.strerror or e}") from None
+    lines = [ln for ln in lines if ln.strip()]
+    if not lines:
+        raise MeasureError(f"{what} file {path} is empty")
+    names = lines[0].split()
+    for name in names:
+        try:
+            float(name)
+        except ValueError:
+            continue
+        raise MeasureError(f"{what} file {path} has no header of vector names (set wr_vecnames)")
+    if len(names) < ncols:
+        raise MeasureError(f"{what} file {path} has {len(names)} columns, needs {ncols}")
+    rows = []
+    for lineno, line in enumerate(lines[1:], start=2):
+        words = line.split()
+        if len(words) != len(names):
+            raise MeasureError(f"{what} file {path} line {lineno}: {len(words)} values, "
+                               f"header has {len(names)}")
+        try:
+            row = [float(w) for w in words]
+        except ValueError:
+            raise MeasureError(f"{what} file {path} line {lineno}: not a number") from None
+        if not all(math.isfinite(v) for v in row):
+            raise MeasureError(f"{what} file {path} line {lineno}: NaN or infinity")
+        rows.append(row)
+    if not rows:
+        raise MeasureError(f"{what} file {path} has a header but no rows")
+    data = np.array(rows, dtype=float)
+    scale = data[:, 0]
+    if len(scale) > 1 and not np.all(np.diff(scale) > 0):
+        i = int(np.argmin(np.diff(scale) > 0))
+        raise MeasureError(f"{what} file {path}: the scale does not rise at line {i + 3}")
+    return names, data
+
+
+def rising_edges(t, v, what="clock"):
+    """Times at which v rises through its mid level (linear interpolation between points).
+
+    The mid level is halfway between the record's lowest and highest value; a record whose
+    swing is under 0.3 V has no clock in it and is refused.
+    """
+    lo, hi = float(np.min(v)), float(np.max(v))
+    if hi - lo < 0.3:
+        raise MeasureError(f"{what} swings only {hi - lo:.3g} V: no clock in the record")
+    mid = 0.5 * (lo + hi)
+    above = v >= mid
+    idx = np.nonzero(~above[:-1] & above[1:])[0]
+    frac = (mid - v[idx]) / (v[idx + 1] - v[idx])
+    return t[idx] + frac * (t[idx + 1] - t[idx])
