@@ -15,8 +15,8 @@ STIMULI := benches/stim/func.inc benches/stim/func_codes.txt benches/stim/sfdr23
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists stimuli test pytest signoff blocks sfdr95-corners step-check clean
-all: netlists stimuli
+.PHONY: all setup netlists stimuli test pytest signoff blocks sfdr95-corners step-check clean
+all: setup netlists stimuli
 	signoff sim signoff/monsteer.toml func --corner tt
 
 netlists: $(NETLISTS)
@@ -41,7 +41,14 @@ include rtl/ctrl.mk
 $(STIMULI) &: benches/make_stimuli.py measure/stimulus.py
 	$(PYTHON) benches/make_stimuli.py
 
-test: pytest signoff
+# the Python packages that measure/ and its tests import (PyPI)
+setup:
+	@mkdir -p "$(HOME)/.xschem"
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest
+
+test: setup
+	$(MAKE) pytest
+	$(MAKE) signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -19,7 +19,8 @@
 * and need V_DS >= V_DSAT + 0.2 V. Unit sources: sg13_hv_nmos W=2u L=4u, gate from a diode unit fed by
 * 15.625 uA (the bench reference; no ideal current in the cell path).
 * ovd_pd_v: |VGS| - VTH of the GP pull-down PMOS (MDP) from the PSP operating point, at the time GP has
-* fallen by 10 % of its swing; ovd_hlp_v the same for the isolbox NMOS helper (MHP), once on (5.8 ns).
+* fallen by 10 % of its swing; ovd_pd_end_v the same at 5.8 ns, when GP has settled at VLO (largest V_SB).
+* The pull-downs to VLO are PMOS only (gate driven to AVSS): there is no isolbox helper, so no ovd_hlp_v.
 * Also printed: tsu_req_ns / th_req_ns (the latch's own setup before, and hold after, CLK's 50 % fall / rise;
 * negative setup = D may arrive after the fall), tsw_rise_ns / tsw_fall_ns and their skew, and the unary
 * cell's operating point and V_DS - V_DSAT margins (m_unit_v, m_cas_v, m_sw_v) from the .op with GP on.
@@ -166,8 +167,6 @@ XU18 s18 vbn 0 0 sg13_hv_nmos w=2u l=4u ng=1
 .save v(clk) v(ck) v(ckb) v(gp0) v(gn0) v(xc0.cn) v(s0) v(iop) v(ion) v(vlo) v(avdd) v(dvdd) v(gp1) v(gn1) v(gp2) v(gn2) v(gp3) v(gn3) v(gp4) v(gn4) v(gp5) v(gn5) v(gp6) v(gn6) v(gp7) v(gn7) v(gp8) v(gn8) v(gp9) v(gn9) v(gp10) v(gn10) v(gp11) v(gn11) v(gp12) v(gn12) v(gp13) v(gn13) v(gp14) v(gn14) v(gp15) v(gn15) v(gp16) v(gn16) v(gp17) v(gn17) v(gp18) v(gn18) i(vzp)
 .save @n.x0.xmdp.nsg13_hv_pmos[vgs]
 .save @n.x0.xmdp.nsg13_hv_pmos[vth]
-.save @n.x0.xmhp.nsg13_hv_nmos[vgs]
-.save @n.x0.xmhp.nsg13_hv_nmos[vth]
 .control
 * output impedance of the unary cell at IOP, switch on (D of driver 0 starts high)
 ac lin 1 23.4375e6 23.4375e6
@@ -206,10 +205,10 @@ let tfall_gp_ps = (x_gp10 - x_gp90)*1e12
 let tfall_gn_ps = (x_gn10 - x_gn90)*1e12
 meas tran x_vgs find @n.x0.xmdp.nsg13_hv_pmos[vgs] at=$&x_gp90
 meas tran x_vth find @n.x0.xmdp.nsg13_hv_pmos[vth] at=$&x_gp90
-meas tran x_hvgs find @n.x0.xmhp.nsg13_hv_nmos[vgs] at=5.8n
-meas tran x_hvth find @n.x0.xmhp.nsg13_hv_nmos[vth] at=5.8n
+meas tran x_evgs find @n.x0.xmdp.nsg13_hv_pmos[vgs] at=5.8n
+meas tran x_evth find @n.x0.xmdp.nsg13_hv_pmos[vth] at=5.8n
 let ovd_pd_v = abs(x_vgs) - abs(x_vth)
-let ovd_hlp_v = abs(x_hvgs) - abs(x_hvth)
+let ovd_pd_end_v = abs(x_evgs) - abs(x_evth)
 meas tran x_tc1 when v(gp0)=v(gn0) cross=1 from=3.2n to=5.9n
 meas tran x_vc1 find v(gp0) when v(gp0)=v(gn0) cross=1 from=3.2n to=5.9n
 meas tran x_tc2 when v(gp0)=v(gn0) cross=1 from=8.2n to=10.9n
@@ -370,7 +369,7 @@ while k < 17
   end
   let k = k + 1
 end
-print tfall_gp_ps tfall_gn_ps ovd_pd_v ovd_hlp_v vcross_below_avdd_v dip_v tck_ns tsw_ns tsw_rise_ns tsw_fall_ns tsw_skew_ps
+print tfall_gp_ps tfall_gn_ps ovd_pd_v ovd_pd_end_v vcross_below_avdd_v dip_v tck_ns tsw_ns tsw_rise_ns tsw_fall_ns tsw_skew_ps
 if x_su < 1e8
   let tsetup_ns = x_su - (-1.8)
   let tsu_req_ns = -x_su

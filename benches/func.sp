@@ -1,8 +1,9 @@
 * func: the whole macro (ctrl + dac_core + rload) at 200 MS/s from reset through 32 codes
 * Codes 0 and 255 are among them; one sample a code at CLK's rising edge, half a period after the
 * cells switched (R3); the post script draws the endpoint line through the samples at 0 and 255 and
-* prints the worst sampled error in LSB. D and RST_N come through 1.5 kohm with 100 ps edges; CLK
-* through 200 ohm.
+* prints the worst sampled error in LSB, and the setup and hold margins of the 19 drivers' latches
+* against their clock (the code must reach each latch while it is opaque). D and RST_N come through
+* 1.5 kohm with 100 ps edges; CLK through 200 ohm.
 .include ../spice/monsteer.spice
 .include stim/func.inc
 .include common_supplies.inc
@@ -25,13 +26,19 @@ RD0 d0s d0 1.5k
 
 Xdut avdd 0 dvdd 0 clk rst_n pd d7 d6 d5 d4 d3 d2 d1 d0 iref outp outn monsteer
 
-* maximum step 50 ps: the figure is read 2.5 ns after each switching edge
-.tran 10p {tstop} 0 50p
+* maximum step 50 ps: the figure is read 2.5 ns after each switching edge. reltol 1e-3 here (the
+* configuration sets 1e-4): the figure is a settled level; both were run once at tt (doc/cpu.md)
+.option reltol=1e-3
+.param maxstep=50p
+.tran 10p {tstop} 0 {maxstep}
 .control
 set wr_singlescale
 set wr_vecnames
-save v(outp) v(outn) v(clk)
+save v(outp) v(outn) v(clk) v(avdd) v(xdut.xcore.ckb) v(xdut.xcore.xd14.ls) v(xdut.xcore.xd13.ls) v(xdut.xcore.xd12.ls) v(xdut.xcore.xd11.ls) v(xdut.xcore.xd10.ls) v(xdut.xcore.xd9.ls) v(xdut.xcore.xd8.ls) v(xdut.xcore.xd7.ls) v(xdut.xcore.xd6.ls) v(xdut.xcore.xd5.ls) v(xdut.xcore.xd4.ls) v(xdut.xcore.xd3.ls) v(xdut.xcore.xd2.ls) v(xdut.xcore.xd1.ls) v(xdut.xcore.xd0.ls) v(xdut.xcore.xdb3.ls) v(xdut.xcore.xdb2.ls) v(xdut.xcore.xdb1.ls) v(xdut.xcore.xdb0.ls)
 run
 wrdata func.txt v(outn)-v(outp) v(clk)
+* the latch clock and each driver's latch input (its level shifter's output), for setup and hold;
+* the latch is clocked by CKB (transparent while CKB is high), written here as AVDD - CKB, in CK's sense
+wrdata latch.txt v(avdd)-v(xdut.xcore.ckb) v(xdut.xcore.xd14.ls) v(xdut.xcore.xd13.ls) v(xdut.xcore.xd12.ls) v(xdut.xcore.xd11.ls) v(xdut.xcore.xd10.ls) v(xdut.xcore.xd9.ls) v(xdut.xcore.xd8.ls) v(xdut.xcore.xd7.ls) v(xdut.xcore.xd6.ls) v(xdut.xcore.xd5.ls) v(xdut.xcore.xd4.ls) v(xdut.xcore.xd3.ls) v(xdut.xcore.xd2.ls) v(xdut.xcore.xd1.ls) v(xdut.xcore.xd0.ls) v(xdut.xcore.xdb3.ls) v(xdut.xcore.xdb2.ls) v(xdut.xcore.xdb1.ls) v(xdut.xcore.xdb0.ls)
 .endc
 .end

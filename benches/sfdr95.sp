@@ -26,7 +26,8 @@ Xdut avdd 0 dvdd 0 clk rst_n pd d7 d6 d5 d4 d3 d2 d1 d0 iref outp outn monsteer
 
 .save v(outp) v(outn) v(avdd) v(dvdd) v(refsup) i(vavdd) i(vdvdd) i(vrefsup)
 * maximum step 25 ps, as sfdr23
-.tran 10p {tstop} 0 25p
+.param maxstep=25p
+.tran 10p {tstop} 0 {maxstep}
 .meas tran ptot avg par('-(i(vavdd)*v(avdd) + i(vdvdd)*v(dvdd) + i(vrefsup)*v(refsup))') from={t0} to={t0+640n}
 .meas tran power_mw param='ptot*1000'
 .control

@@ -42,8 +42,12 @@ Viop outp iop 0
 Vion outn ion 0
 Xload avdd outp outn rload
 
-* maximum step 0.5 ns: the figure is read at the end of each settled step
-.tran 10p {tstop} 0 0.5n
+* maximum step 0.5 ns: the figure is read at the end of each settled step. reltol 1e-3 here, not the
+* configuration's 1e-4: it halves the time points and moved no code's current by more than 1e-4 LSB
+* (20 codes compared at tt; doc/cpu.md)
+.option reltol=1e-3
+.param maxstep=0.5n
+.tran 10p {tstop} 0 {maxstep}
 .control
 set wr_singlescale
 set wr_vecnames

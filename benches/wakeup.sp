@@ -43,17 +43,22 @@ Viop outp iop 0
 Vion outn ion 0
 Xload avdd outp outn rload
 
+* maximum step 100 ps: each output is read once a clock, 2.5 ns after the cells could switch
+.param maxstep=100p
+.csparam maxstep={maxstep}
 .control
 set wr_singlescale
 set wr_vecnames
 save v(avdd) v(outp) v(outn) v(clk) v(xdut.vlo)
-* the reference: PD low throughout, 400 ns; maximum step 100 ps (read once a clock)
+* reltol 1e-3 here (the configuration sets 1e-4): the figure is read once a clock from settled outputs
+option reltol=1e-3
+* the reference: PD low throughout, 250 ns (50 samples, the last 20 averaged)
 alter vsel dc = 0
-tran 20p 400n 0 100p
+tran 20p 250n 0 $&maxstep
 wrdata wakeref.txt v(avdd)-v(outp) v(avdd)-v(outn) v(clk)
 * the wake-up run
 alter vsel dc = 1
-tran 20p 2.1u 0 100p
+tran 20p 2.1u 0 $&maxstep
 wrdata wake.txt v(avdd)-v(outp) v(avdd)-v(outn) v(clk)
 meas tran vlo_1us find v(xdut.vlo) at=1.1u
 meas tran vlo_end avg v(xdut.vlo) from=1.9u to=2.1u

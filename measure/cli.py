@@ -3,16 +3,17 @@
 Prints each figure as `name = number` on stdout; on any bad input prints one line on stderr and
 exits non-zero (1 for a refused input, 2 for bad arguments).
 
-    static FILE                                   inl_lsb, dnl_lsb, ifs_ma
+    static FILE [--codes READS]                   inl_lsb, dnl_lsb, ifs_ma
     func   FILE --codes CODESFILE                 err_lsb, n_samples
     sfdr   FILE --fin F --t0 T0 [--fs 200e6] [--n 128] [--os 16]   sfdr_dbc, sndr_db
     wakeup FILE --ref REFFILE --release T         t_wake_us, final_err_lsb
+    latch  FILE                                   latch_setup_ns, latch_hold_ns
 """
 import argparse
 import sys
 
 from . import MeasureError
-from . import func, sfdr, static, wakeup
+from . import func, latch, sfdr, static, wakeup
 
 
 class Parser(argparse.ArgumentParser):
@@ -24,11 +25,14 @@ class Parser(argparse.ArgumentParser):
 def parser():
     p = Parser(prog="python3 -m measure.cli", description=__doc__.splitlines()[0])
     sub = p.add_subparsers(dest="kind", required=True, parser_class=Parser)
-    s = sub.add_parser("static", help="INL, DNL and full scale from a DC sweep")
+    s = sub.add_parser("static", help="INL, DNL and full scale from a DC sweep or a staircase")
     s.add_argument("file")
+    s.add_argument("--codes", help="'time code' lines: read a transient staircase at these times")
     s = sub.add_parser("func", help="worst sampled error through the whole circuit")
     s.add_argument("file")
     s.add_argument("--codes", required=True)
+    s = sub.add_parser("latch", help="setup and hold margins at the switch drivers' latches")
+    s.add_argument("file")
     s = sub.add_parser("sfdr", help="SFDR and SNDR of a coherent tone")
     s.add_argument("file")
     s.add_argument("--fs", type=float, default=200e6)
@@ -47,9 +51,11 @@ def main(argv=None):
     a = parser().parse_args(argv)
     try:
         if a.kind == "static":
-            r = static.run(a.file)
+            r = static.run(a.file, a.codes)
         elif a.kind == "func":
             r = func.run(a.file, a.codes)
+        elif a.kind == "latch":
+            r = latch.run(a.file)
         elif a.kind == "sfdr":
             r = sfdr.run(a.file, a.fs, a.n, a.fin, a.t0, a.os)
         else:

@@ -16,14 +16,10 @@ from . import wave
 
 def read_codes(path):
     """Return a list of codes (int) and None for `-`, one per rising edge."""
-    try:
-        with open(path) as f:
-            lines = f.read().splitlines()
-    except OSError as e:
-        raise MeasureError(f"codes file {path}: {e.strerror or e}") from None
+    lines = wave.text_lines(path, "codes file")
     codes = []
     for lineno, line in enumerate(lines, start=1):
-        word = line.strip()
+        word = line.split("#", 1)[0].strip()
         if not word:
             continue
         if word == "-":

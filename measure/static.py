@@ -1,6 +1,8 @@
-"""Static linearity from a DC sweep of the 256 codes.
+"""Static linearity of the 256 codes.
 
-Columns: code, i_op, i_on (A). The output y = i_op - i_on rises with code (architecture,
+Columns: code, i_op, i_on (A), from a DC sweep; or, from a transient staircase, time, i_op, i_on
+with a codes file that gives, one line per code, the time at which it is read and the code (lines
+starting with # are comments); each of 0..255 must be read exactly once. The output y = i_op - i_on rises with code (architecture,
 "Output sign and scale (R3)"). Endpoint line through y(0) and y(255):
     LSB = (y255 - y0) / 255
     INL_k = (y_k - y0) / LSB - k
@@ -36,7 +38,41 @@ def linearity(code, i_op, i_on):
             "inl": inl, "dnl": dnl}
 
 
-def run(path):
+def read_reads(path):
+    """Return (times, codes) from a codes file of 'time code' lines."""
+    lines = wave.text_lines(path, "codes file")
+    times, codes = [], []
+    for lineno, line in enumerate(lines, start=1):
+        words = line.split("#", 1)[0].split()
+        if not words:
+            continue
+        try:
+            t, c = float(words[0]), int(words[1])
+        except (ValueError, IndexError):
+            raise MeasureError(f"codes file {path} line {lineno}: not 'time code'") from None
+        if len(words) != 2 or not 0 <= c < NCODES:
+            raise MeasureError(f"codes file {path} line {lineno}: not 'time code' with a code 0..255")
+        times.append(t)
+        codes.append(c)
+    if sorted(codes) != list(range(NCODES)):
+        raise MeasureError(f"codes file {path} does not read each code 0..255 exactly once")
+    if not np.all(np.diff(times) > 0):
+        raise MeasureError(f"codes file {path}: the read times do not rise")
+    return np.array(times), np.array(codes)
+
+
+def run(path, codes=None):
     _, data = wave.read(path, 3, "static sweep")
-    r = linearity(data[:, 0], data[:, 1], data[:, 2])
+    if codes is None:
+        r = linearity(data[:, 0], data[:, 1], data[:, 2])
+    else:
+        times, order = read_reads(codes)
+        t = data[:, 0]
+        if times[0] < t[0] or times[-1] > t[-1]:
+            raise MeasureError(f"the staircase in {path} ends at {t[-1]:.4g} s, before its last read "
+                               f"at {times[-1]:.4g} s (truncated?)")
+        rank = np.argsort(order)
+        i_op = np.interp(times, t, data[:, 1])[rank]
+        i_on = np.interp(times, t, data[:, 2])[rank]
+        r = linearity(np.arange(NCODES), i_op, i_on)
     return {"inl_lsb": r["inl_lsb"], "dnl_lsb": r["dnl_lsb"], "ifs_ma": r["ifs_ma"]}

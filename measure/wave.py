@@ -12,17 +12,21 @@ import numpy as np
 from . import MeasureError
 
 
+def text_lines(path, what):
+    """The lines of a small text file, or MeasureError naming what it is."""
+    try:
+        with open(path) as f:
+            return f.read().splitlines()
+    except OSError as e:
+        raise MeasureError(f"{what} {path}: {e.strerror or e}") from None
+
+
 def read(path, ncols, what="waveform"):
     """Return (names, data): the header's names and an array of shape (rows, columns).
 
     ncols is the least number of columns (scale included) that the caller needs.
     """
-    try:
-        with open(path) as f:
-            lines = f.read().splitlines()
-    except OSError as e:
-        raise MeasureError(f"{what} file {path}: {e.strerror or e}") from None
-    lines = [ln for ln in lines if ln.strip()]
+    lines = [ln for ln in text_lines(path, f"{what} file") if ln.strip()]
     if not lines:
         raise MeasureError(f"{what} file {path} is empty")
     names = lines[0].split()

@@ -3,20 +3,22 @@
 // Input register on CLK's rising edge; asynchronous active-low RST_N loads mid-scale 0x80
 // (offset binary, bit 7 set). A 4->15 binary-to-thermometer decoder turns the top nibble m
 // into T[0..m-1] high, the rest low (T[k] = D[7:4] > k). The binary bits B[3:0] = D[3:0] pass
-// a delay matched to the decoder, and all 19 lines then pass one row of equal delay cells, so
-// they settle together, late enough after CLK rises that the switch drivers' latches have
-// closed (hold) and early enough to be settled before CLK falls (setup).
+// a delay matched to the decoder, and all 19 lines then pass one row of equal buffers, so they
+// settle together: late enough after CLK rises that the switch drivers' latches have closed
+// (hold), early enough to be settled before CLK falls (setup).
 //
-// T and B are combinational after the register: they change t_cq + t_dec + t_row after CLK
-// rises. Budget (architecture, "Budgets", latch timing): fastest line >= 0.7 ns after CLK at
-// ff_hot, slowest <= 1.8 ns at ss_cold.
+// T and B are combinational after the register: they change t_launch + t_cq + t_dec + t_row
+// after CLK rises, where t_launch is a delay on the register's clock. Budget (architecture,
+// "Budgets", latch timing): fastest line >= 0.7 ns after CLK at ff_hot, slowest <= 1.8 ns at
+// ss_cold.
 //
-// Timing is set by structure, so the decoder, the matched delay and the row are the kit's cells
-// named here, and synthesis keeps them: every one of the 19 lines passes the same stages,
-//   register -> literal buffer -> level 1 (inv or nand) -> level 2 (nand) -> output row.
+// Timing is set by structure, so the launch delay, the decoder, the matched delay and the row
+// are the kit's cells named here, and synthesis keeps them: every one of the 19 lines passes
+// the same stages,
+//   register -> literal buffer -> level 1 (inv or nand) -> level 2 (nand) -> output buffer.
 // A decoder left to the mapper came out 0 to 5 stages deep (T[7] is bit 7 itself, T[14] a chain
-// of and gates), which put 0.7 ns of skew between the lines at ss_cold. The kit's Verilog models
-// of these cells are plain gates, so the RTL simulates as written.
+// of and gates), which put 0.5 to 0.7 ns of skew between the lines at ss_cold. The kit's
+// Verilog models of these cells are plain gates, so the RTL simulates as written.
 
 module ctrl (
   input  logic        CLK,
@@ -160,16 +162,17 @@ module ctrl_dec (
   (* keep *) sg13g2_nand2_1 u14 (.A(a14), .B(a14), .Y(t[14]));
 endmodule
 
-// The launch delay: a 4-stage delay cell, a 2-stage one and a buffer that drives the eight
-// flip-flops' clock pins; it centres the lines in the window (0.7 ns at ff_hot, 1.8 ns at
-// ss_cold).
+// The launch delay: the kit's longest delay cell (sd3), its shortest (sd1) and a buffer that
+// drives the eight flip-flops' clock pins; it centres the lines in the window (0.7 ns at
+// ff_hot, 1.8 ns at ss_cold). With sd2 in place of sd1 the slowest line came at 1.82 ns at
+// ss_cold.
 module ctrl_launch (
   input  logic a,
   output logic y
 );
   logic m1, m2;
   (* keep *) sg13g2_dlygate4sd3_1 u_dly1 (.A(a),  .X(m1));
-  (* keep *) sg13g2_dlygate4sd2_1 u_dly2 (.A(m1), .X(m2));
+  (* keep *) sg13g2_dlygate4sd1_1 u_dly2 (.A(m1), .X(m2));
   (* keep *) sg13g2_buf_2         u_buf  (.A(m2), .X(y));
 endmodule
 

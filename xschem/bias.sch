@@ -409,7 +409,7 @@ T {GB to AVDD in power-down} -40 1645 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 400 1600 0 0 {name=CLO0 model=cap_cmim w=95e-6 l=95e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 400 1570 0 1 {name=l257 lab=AVDD}
 C {lab_pin.sym} 400 1630 0 1 {name=l258 lab=VLO}
-T {6 x 13.5 pF cap_cmim (1.5 fF/um2): 81 pF to AVDD (VLO follows AVDD); 1 pC per clock -> 12 mV} 360 1645 0 0 0.15 0.15 {}
+T {8 x 13.5 pF cap_cmim (1.5 fF/um2): 108 pF to AVDD (VLO follows AVDD); 6 gave 22 mV ripple at ss_cold (vlo bench), 8 for <= 20 mV} 360 1645 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 800 1600 0 0 {name=CLO1 model=cap_cmim w=95e-6 l=95e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 1570 0 1 {name=l259 lab=AVDD}
 C {lab_pin.sym} 800 1630 0 1 {name=l260 lab=VLO}
@@ -430,6 +430,14 @@ C {sg13g2_pr/cap_cmim.sym} 2400 1600 0 0 {name=CLO5 model=cap_cmim w=95e-6 l=95e
 C {lab_pin.sym} 2400 1570 0 1 {name=l267 lab=AVDD}
 C {lab_pin.sym} 2400 1630 0 1 {name=l268 lab=VLO}
 T {as CLO0} 2360 1645 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 400 1800 0 0 {name=CLO6 model=cap_cmim w=95e-6 l=95e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 400 1770 0 1 {name=l960 lab=AVDD}
+C {lab_pin.sym} 400 1830 0 1 {name=l961 lab=VLO}
+T {as CLO0} 360 1845 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 800 1800 0 0 {name=CLO7 model=cap_cmim w=95e-6 l=95e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 800 1770 0 1 {name=l970 lab=AVDD}
+C {lab_pin.sym} 800 1830 0 1 {name=l971 lab=VLO}
+T {as CLO0} 760 1845 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2800 1600 0 0 {name=MSI l=0.45u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2820 1570 0 1 {name=l269 lab=IREF}
 C {lab_pin.sym} 2780 1600 0 1 {name=l270 lab=PDH}

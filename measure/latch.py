@@ -1,0 +1,65 @@
+"""Setup and hold of the switch drivers' latches, from the whole circuit's own timing.
+
+Waveform columns: time, ck (the 3.3 V latch clock at the drivers), then one column per driver: the
+latch's data input (the level shifter's output, 0..AVDD). The latch is opaque while CK is high and
+transparent while CK is low (architecture, "Signal levels and clocking"), so a new code must reach the
+latch input while CK is high: after the latch has closed on CK's rise (hold) and before it opens on
+CK's fall (setup).
+
+For each data transition (crossing of the data column's mid level) after CK's first rising edge:
+    - if the last CK edge before it is a rise at t_r, with the next fall at t_f:
+          hold = t - t_r,   setup = t_f - t;
+    - if the last CK edge before it is a fall at t_f (the data came while the latch was open):
+          setup = t_f - t (negative: it arrived after the latch opened), hold = t - t_r of the rise
+          before that fall.
+latch_setup_ns and latch_hold_ns are the worst (least) over every transition of every driver.
+"""
+import numpy as np
+
+from . import MeasureError
+from . import wave
+
+
+def crossings(t, v, level):
+    """Times at which v crosses level either way (linear interpolation)."""
+    above = v >= level
+    idx = np.nonzero(above[:-1] != above[1:])[0]
+    frac = (level - v[idx]) / (v[idx + 1] - v[idx])
+    return t[idx] + frac * (t[idx + 1] - t[idx]), above[idx + 1]
+
+
+def margins(t, ck, data):
+    """Return (setup, hold) in seconds, the worst over every transition of every data column."""
+    lo, hi = float(np.min(ck)), float(np.max(ck))
+    if hi - lo < 1.0:
+        raise MeasureError(f"CK swings only {hi - lo:.3g} V: no latch clock in the record")
+    edges, rising = crossings(t, ck, 0.5 * (lo + hi))
+    if not np.any(rising):
+        raise MeasureError("CK never rises in the record")
+    first_rise = edges[np.argmax(rising)]
+    setups, holds = [], []
+    for j, d in enumerate(data.T):
+        dlo, dhi = float(np.min(d)), float(np.max(d))
+        if dhi - dlo < 1.0:
+            continue                        # this line never switched in the record
+        times, _ = crossings(t, d, 0.5 * (dlo + dhi))
+        for tx in times[times > first_rise]:
+            k = np.searchsorted(edges, tx) - 1          # the last CK edge before the transition
+            if rising[k]:
+                if k + 1 >= len(edges):
+                    raise MeasureError(f"driver column {j}: a transition at {tx:.4g} s has no CK fall "
+                                       "after it in the record (truncated?)")
+                holds.append(tx - edges[k])
+                setups.append(edges[k + 1] - tx)
+            else:
+                setups.append(edges[k] - tx)
+                holds.append(tx - edges[k - 1])
+    if not setups:
+        raise MeasureError("no data line switched after CK's first rise: nothing to time")
+    return min(setups), min(holds)
+
+
+def run(path):
+    names, data = wave.read(path, 3, "latch timing")
+    setup, hold = margins(data[:, 0], data[:, 1], data[:, 2:])
+    return {"latch_setup_ns": setup * 1e9, "latch_hold_ns": hold * 1e9}

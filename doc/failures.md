@@ -3,3 +3,81 @@
 Each failure met while designing monsteer, with its cause and its fix. Figures name the bench and
 corner that showed them; all are from the schematic unless said otherwise.
 
+## Static sweep as a DC analysis (static bench)
+- **Seen:** the first `static` deck swept the 256 codes with `.dc`, T/B from behavioural sources. Every
+  code needed ngspice's gmin stepping (the previous point's solution is no starting point once a
+  driver's level shifter has to flip), about 15 s a code on dac_core at tt: over an hour a sweep, for 30
+  sweeps. A sweep that flips one code line a step (Gray order) still needed gmin stepping at 14 of 20
+  codes with the first driver, and at 6 of 19 with the second.
+- **Cause:** the drivers' cross-coupled level shifters and latches are bistable; a DC solution must jump
+  between branches at each flip.
+- **Fix:** the 256 codes run as a transient staircase (one line flips a step, 4 ns a code, read 3.9 ns
+  after the step), which passes each flip the way the circuit does. With reltol 1e-3 in that deck (20
+  codes compared with 1e-4 at tt: no current moved by more than 1e-4 LSB) a sweep takes about 4 CPU
+  minutes at tt.
+
+## Switch driver too large for the transient benches (swdrv)
+- **Seen:** the first swdrv had 48 transistors and an isolbox; the 19 copies were 912 of dac_core's 1,321
+  transistors, and a 20 ns idle run of dac_core cost 1.5 CPU minutes at tt. The spectrum, wake-up and
+  staircase benches did not fit the CI's time.
+- **Cause:** a separate level shifter, buffers, a transmission-gate latch with clocked keepers, and
+  nand-and-delay break-before-make logic in front of the output stage.
+- **Fix:** a 21-transistor driver: the unclocked level shifter drives a clocked cross-coupled latch (write
+  NMOS on the level-shifter outputs, one clock NMOS on CKB), whose nodes drive the pull-ups directly and
+  the PMOS pull-downs through one inverter each, so a pull-down turns on only after the other output's
+  pull-up. Crossing 0.020–0.028 V below AVDD, node dip ≤ 0.059 V (drv bench, 4 conditions), and the
+  flip converges in DC without gmin stepping.
+
+## Level shifters too weak at ss_cold with AVDD 3.6 V (clkdrv, swdrv)
+- **Seen:** CK rose 1.3 ns after CLK and the cells switched 2.1 ns after CLK fell (drv bench, ss_cold,
+  vdd=3.6).
+- **Cause:** the shifters' NMOS see only DVDD on their gates: about 32 uA/um at ss_cold against
+  219 uA/um for the hv PMOS at 3.6 V, and the first sizes were nearly balanced.
+- **Fix:** sized from those currents so the NMOS carries at least 3× the PMOS at ss_cold, 3.6 V.
+
+## Break-before-make delay too long (first swdrv)
+- **Seen:** CLK fall to GP/GN crossing 1.47 ns at tt.
+- **Cause:** a 0.5/1.5 um PMOS delay stage delayed the pull-down 0.35 ns beyond what the crossing needed.
+- **Fix:** L = 0.6 um and a faster clock chain (1.18 ns); then the 21-transistor driver (0.87 ns at tt).
+
+## Cascode in triode at VCAS = 1.5 V (cellsw, bias)
+- **Seen:** with a 20/1 um cascode at VCAS 1.5 V the unit sources sat at V_DS 0.35 V, in triode
+  (margin −0.24 V), in the drv bench.
+- **Cause:** the cascode's V_GS at 250 uA is about 1.25 V, so 1.5 V leaves the units too little.
+- **Fix:** cascode 40/0.5 um (ng=4), VCAS generated at 1.77–1.99 V over the corners by a replica of the
+  cascode at the same current density; unit margin V_DS − V_DSAT 0.49–0.58 V.
+
+## SPARSE solver at ss_cold (drv bench)
+- **Seen:** a 4 ns test run took 267 s at ss_cold, 214 s of it factoring the matrix, against 70 s at tt.
+- **Cause:** ngspice's default sparse solver on this circuit at that corner.
+- **Fix:** `klu` in the configuration's spice options: the same run took 20 s.
+
+## VLO pull-up too weak, and too slow to recharge after power-down (bias)
+- **Seen:** a 2/1 um PMOS diode gave 17 uA, leaving AVDD − VLO at 1.39 V; and VLO took 0.77 us to settle
+  after power-down release.
+- **Cause:** the follower's current density did not match the level-shift diode's; and the diode's
+  current collapses as VLO nears its level.
+- **Fix:** pull-up 24/1 um (about 100 uA), and a boost device that conducts while the follower carries
+  no current: VLO settles in 0.11–0.17 us after release.
+
+## Decoder left to the mapper (ctrl)
+- **Seen:** ABC built the thermometer decoder 0 to 5 gates deep: line skew 0.53–0.70 ns at ss_cold, so
+  the latch window (fastest line ≥ 0.7 ns at ff_hot, slowest ≤ 1.8 ns at ss_cold) could not be met.
+- **Cause:** the mapper optimises area and depth of the slowest path, not equal delay per line.
+- **Fix:** a fixed two-level NAND decoder from kit cells named in the RTL, a launch delay on the
+  register's clock, equal output buffers: 0.74–0.89 ns at ff_hot, 1.39–1.76 ns at ss_cold.
+
+## Delay row on every code line (ctrl)
+- **Seen:** a delay cell and a buffer on each of the 19 lines cost about 360 transistors.
+- **Cause:** the hold delay was placed per line rather than once.
+- **Fix:** one launch delay on the register's clock (ctrl about 610 transistors).
+
+## Bench errors met
+- A driver's supply current read with the cell's outputs on the same source showed the cell current
+  (0.34–0.55 mA); the driver now has its own supply source in that deck.
+- A figure whose measure named a removed device would have failed silently; it was replaced with the
+  redesign.
+- In the wake-up measure's tests, the ripple sampled once a clock is part of the reference target and of
+  the LSB taken from it; the expectations now include it.
+- The vlo bench's transient operating point failed at ss_cold (gmin and source stepping); an explicit
+  `op` before `tran` fixed it.
