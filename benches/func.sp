@@ -26,9 +26,9 @@ RD0 d0s d0 1.5k
 
 Xdut avdd 0 dvdd 0 clk rst_n pd d7 d6 d5 d4 d3 d2 d1 d0 iref outp outn monsteer
 
-* maximum step 50 ps: the figure is read 2.5 ns after each switching edge. reltol 1e-3 here (the
-* configuration sets 1e-4): the figure is a settled level; both were run once at tt (doc/cpu.md)
-.option reltol=1e-3
+* maximum step 50 ps: the figure is read 2.5 ns after each switching edge. reltol 1e-3 and trtol 20
+* here (the configuration sets 1e-4 and 7): the figure is a settled level (doc/results.md compares)
+.option reltol=1e-3 trtol=20
 .param maxstep=50p
 .tran 10p {tstop} 0 {maxstep}
 .control

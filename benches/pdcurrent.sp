@@ -33,8 +33,8 @@ RD0 d0s d0 1.5k
 Xdut avdd 0 dvdd 0 clk rst_n pd d7 d6 d5 d4 d3 d2 d1 d0 iref outp outn monsteer
 
 .save i(vavdd)
-* reltol 1e-3 (the configuration sets 1e-4): an average of a settled leakage current
-.option reltol=1e-3
+* reltol 1e-3 and trtol 20 (the configuration sets 1e-4 and 7): an average of a settled leakage current
+.option reltol=1e-3 trtol=20
 .tran 20p 2u 0 500p
 .meas tran iavdd avg i(vavdd) from=1.5u to=2u
 .meas tran iavdd_ua param='-iavdd*1e6'

@@ -25,15 +25,27 @@ RD0 d0s d0 1.5k
 Xdut avdd 0 dvdd 0 clk rst_n pd d7 d6 d5 d4 d3 d2 d1 d0 iref outp outn monsteer
 
 .save v(outp) v(outn) v(avdd) v(dvdd) v(refsup) i(vavdd) i(vdvdd) i(vrefsup)
-* maximum step 25 ps, as sfdr23
+* maximum step 25 ps, as sfdr23. reltol 1e-3 here (the configuration sets 1e-4): this macro run is the
+* longest of CI, and its rows are power (an average) and a stretch SFDR (doc/results.md compares)
+.option reltol=1e-3
 .param maxstep=25p
 .tran 10p {tstop} 0 {maxstep}
-.meas tran ptot avg par('-(i(vavdd)*v(avdd) + i(vdvdd)*v(dvdd) + i(vrefsup)*v(refsup))') from={t0} to={t0+640n}
-.meas tran power_mw param='ptot*1000'
+* each supply's mean current and voltage over the 128-sample record, measured after the run below;
+* power = the sum of the products (a source's current is negative when it delivers)
+.csparam t0={t0}
+.csparam t1={t0+640n}
 .control
 set wr_singlescale
 set wr_vecnames
 run
 wrdata sfdr95.txt v(outn)-v(outp)
+meas tran iavdd avg i(vavdd) from=$&t0 to=$&t1
+meas tran idvdd avg i(vdvdd) from=$&t0 to=$&t1
+meas tran irefs avg i(vrefsup) from=$&t0 to=$&t1
+meas tran vavdd avg v(avdd) from=$&t0 to=$&t1
+meas tran vdvdd avg v(dvdd) from=$&t0 to=$&t1
+meas tran vrefs avg v(refsup) from=$&t0 to=$&t1
+let power_mw = -(iavdd*vavdd + idvdd*vdvdd + irefs*vrefs) * 1000
+echo "power_mw = $&power_mw"
 .endc
 .end

@@ -42,10 +42,10 @@ Viop outp iop 0
 Vion outn ion 0
 Xload avdd outp outn rload
 
-* maximum step 0.5 ns: the figure is read at the end of each settled step. reltol 1e-3 here, not the
-* configuration's 1e-4: it halves the time points and moved no code's current by more than 1e-4 LSB
-* (20 codes compared at tt; doc/cpu.md)
-.option reltol=1e-3
+* maximum step 0.5 ns: the figure is read at the end of each settled step. reltol 1e-3 and trtol 20
+* here, not the configuration's 1e-4 and 7: together they cut the time points by 65 % and moved no
+* code's current by more than 3e-4 LSB (20 codes compared at tt; doc/results.md)
+.option reltol=1e-3 trtol=20
 .param maxstep=0.5n
 .tran 10p {tstop} 0 {maxstep}
 .control

@@ -1,7 +1,7 @@
 * vlo: the bias generator's VLO stage under its real load (R9): 19 swdrv, each loaded by a cellsw on
 * the unit array, 12 of them toggling every clock at 200 MS/s (the 95 MHz tone's worst case), clocked
 * by clkdrv. PD is released at 20 ns with the clock already running. Prints vlo_ripple_mv (peak-to-peak
-* over the last 20 clocks, after settling), vlo_mean_v, vlo_avdd_drop_v (AVDD - VLO), vlo_iload_ua
+* over the last 4 clocks), vlo_drift_mv, vlo_mean_v, vlo_avdd_drop_v (AVDD - VLO), vlo_iload_ua
 * (the drivers' mean current into VLO over that window) and vlo_settle_us (PD release -> VLO within
 * 20 mV of vlo_mean_v for good).
 .include ../build/netlist/bias.spice
@@ -112,12 +112,17 @@ op
 save v(vlo) v(avdd) i(vilo)
 tran 100p 0.3u
 let vlo_rel = v(vlo)
-meas tran vlo_max max v(vlo) from=0.2u to=0.3u
-meas tran vlo_min min v(vlo) from=0.2u to=0.3u
+* ripple: peak-to-peak over the last four clocks (two periods of the toggle pattern), so that the
+* last of VLO's settling after release is not counted as ripple; drift: the mean's move over the window
+meas tran vlo_max max v(vlo) from=0.28u to=0.3u
+meas tran vlo_min min v(vlo) from=0.28u to=0.3u
+meas tran vlo_early avg v(vlo) from=0.2u to=0.22u
+meas tran vlo_late avg v(vlo) from=0.28u to=0.3u
 meas tran vlo_mean_v avg v(vlo) from=0.2u to=0.3u
 meas tran avdd_mean avg v(avdd) from=0.2u to=0.3u
 meas tran iload_a avg i(vilo) from=0.2u to=0.3u
 let vlo_ripple_mv = (vlo_max - vlo_min) * 1000
+let vlo_drift_mv = abs(vlo_late - vlo_early) * 1000
 let vlo_avdd_drop_v = avdd_mean - vlo_mean_v
 let vlo_iload_ua = iload_a * 1e6
 let tt = time
@@ -131,6 +136,7 @@ while k > 0
 end
 let vlo_settle_us = (tt[k] - 20e-9) * 1e6
 echo "vlo_ripple_mv = $&vlo_ripple_mv"
+echo "vlo_drift_mv = $&vlo_drift_mv"
 echo "vlo_mean_v = $&vlo_mean_v"
 echo "vlo_avdd_drop_v = $&vlo_avdd_drop_v"
 echo "vlo_iload_ua = $&vlo_iload_ua"

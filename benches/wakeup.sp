@@ -50,8 +50,9 @@ Xload avdd outp outn rload
 set wr_singlescale
 set wr_vecnames
 save v(avdd) v(outp) v(outn) v(clk) v(xdut.vlo)
-* reltol 1e-3 here (the configuration sets 1e-4): the figure is read once a clock from settled outputs
-option reltol=1e-3
+* reltol 1e-3 and trtol 20 here (the configuration sets 1e-4 and 7): the figure is read once a clock
+* from settled outputs
+option reltol=1e-3 trtol=20
 * the reference: PD low throughout, 250 ns (50 samples, the last 20 averaged)
 alter vsel dc = 0
 tran 20p 250n 0 $&maxstep
