@@ -41,12 +41,18 @@ Xload avdd outp outn rload
 
 .control
 save i(viop) i(vion)
-dc vsel 0 1 1
-let ion0 = i(vion)[0] * 1000
-let iop255 = i(viop)[1] * 1000
-let ion255 = i(vion)[1] * 1e6
-echo "ifs_ma = $&iop255"
+* two operating points, code 0 then code 255. At ss_cold the first converges only through ngspice's
+* transient fallback (PSP reports the cascode's internal source node singular under gmin and source
+* stepping); its 4.027 mA equals the bias block bench's at ss_cold and lies inside the static
+* staircase's mismatch spread there (3.97–4.09 mA over 10 samples).
+op
+let ion0 = i(vion) * 1000
 echo "ifs_ma = $&ion0"
+alter vsel dc = 1
+op
+let iop255 = i(viop) * 1000
+let ion255 = i(vion) * 1e6
+echo "ifs_ma = $&iop255"
 echo "leak_off_ua = $&ion255"
 .endc
 .end

@@ -81,3 +81,17 @@ corner that showed them; all are from the schematic unless said otherwise.
   the LSB taken from it; the expectations now include it.
 - The vlo bench's transient operating point failed at ss_cold (gmin and source stepping); an explicit
   `op` before `tran` fixed it.
+- The vlo bench first took VLO's ripple as its peak-to-peak over the last 20 clocks of a 0.3 us run;
+  that window still held the end of VLO's settling after power-down release, so more decoupling read
+  as more "ripple" (40.6 mV at ss_cold with 108 pF against 21.9 mV with 81 pF). The ripple is now read
+  over the last four clocks, and the window's drift is printed apart (6.2 mV and 32 mV at ss_cold).
+- The power of the sfdr95 run was first a `.meas ... avg par(...)` over the supplies' products; the
+  expression's own vector was not among the saved ones, and a second `.meas param` pass after the
+  control block failed. Each supply's mean current and voltage are now measured after the run, in the
+  control block, and multiplied there.
+
+## A 128-sample macro run at reltol 1e-4 (sfdr95)
+- **Seen:** the sfdr95 run on monsteer at tt had not finished after signoff's 60 minutes, on a loaded
+  machine.
+- **Cause:** about 1,500 transistors for 680 ns, with the configuration's reltol 1e-4.
+- **Fix:** reltol 1e-3 in that deck; its rows are an average power and a stretch SFDR.
