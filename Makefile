@@ -4,6 +4,7 @@
 #   make blocks     the driver and VLO block benches at every corner and at ss with AVDD 3.6 V
 #   make sfdr95-corners   the stretch row's corner sweep (recorded in doc/, not run by CI)
 #   make step-check       sfdr23 at tt with a 10 ps maximum step, against the bench's 25 ps
+#   make plots            the curves in doc/ from the last `make test`
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
@@ -15,7 +16,7 @@ STIMULI := benches/stim/func.inc benches/stim/func_codes.txt benches/stim/sfdr23
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup netlists stimuli test pytest signoff blocks sfdr95-corners step-check clean
+.PHONY: all setup netlists stimuli test pytest signoff blocks sfdr95-corners step-check plots clean
 all: setup netlists stimuli
 	signoff sim signoff/monsteer.toml func --corner tt
 
@@ -65,6 +66,11 @@ sfdr95-corners: netlists stimuli
 
 step-check: netlists stimuli
 	signoff sim signoff/monsteer.toml sfdr23 --corner tt --at maxstep=1e-11
+
+# the datasheet's curves (doc/*.png) from the last `make test`; needs matplotlib
+plots:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	$(PYTHON) doc/plots.py build/signoff/monsteer/spec
 
 clean:
 	rm -rf build

@@ -1,0 +1,87 @@
+#!/usr/bin/env python3
+"""Writes the datasheet's main curves as small PNGs in doc/, from a signoff run folder.
+
+    python3 doc/plots.py build/signoff/monsteer/spec    (after `make test`; needs matplotlib)
+
+- doc/func_tt.png: the whole circuit's output through the func bench's codes at tt, with the samples
+  taken at CLK's rising edges (measure.func).
+- doc/sfdr23_tt.png: the spectrum of the 23.4375 MHz record at tt, resampled as measure.sfdr does.
+- doc/inl_ss_cold.png: INL and DNL of the worst ss_cold mismatch sample of the static staircase.
+The PNGs are committed with this script; each names its run in its title.
+"""
+import pathlib
+import sys
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from measure import func, sfdr, static, wave  # noqa: E402
+
+OUT = ROOT / "doc"
+
+
+def func_plot(spec):
+    names, d = wave.read(spec / "func" / "tt" / "func.txt", 3)
+    codes = func.read_codes(ROOT / "benches" / "stim" / "func_codes.txt")
+    edges = wave.rising_edges(d[:, 0], d[:, 2])[:len(codes)]
+    fig, ax = plt.subplots(figsize=(6.4, 2.8), dpi=100)
+    ax.plot(d[:, 0] * 1e9, d[:, 1] * 1e3, lw=0.8, label="V(OUTN) − V(OUTP)")
+    ax.plot(edges * 1e9, np.interp(edges, d[:, 0], d[:, 1]) * 1e3, "o", ms=2.5, label="sample at CLK rise")
+    ax.set_xlabel("time (ns)")
+    ax.set_ylabel("mV")
+    ax.set_title("func, tt, schematic: 32 codes at 200 MS/s from reset", fontsize=9)
+    ax.legend(fontsize=7, loc="lower right")
+    fig.tight_layout()
+    fig.savefig(OUT / "func_tt.png")
+
+
+def sfdr_plot(spec):
+    _, d = wave.read(spec / "sfdr23" / "tt" / "sfdr23.txt", 2)
+    t0 = float((ROOT / "benches" / "stim" / "sfdr23_t0.txt").read_text())
+    power = sfdr.spectrum(d[:, 0], d[:, 1], 200e6, 128, t0)
+    k = sfdr.tone_bin(200e6, 128, 23.4375e6)
+    db = 10 * np.log10(power / power[k])
+    f = np.arange(len(power)) * 200e6 / 128
+    fig, ax = plt.subplots(figsize=(6.4, 2.8), dpi=100)
+    ax.stem(f[1:] / 1e6, db[1:], basefmt=" ", markerfmt=" ", bottom=-100)
+    ax.set_ylim(-100, 5)
+    ax.set_xlabel("frequency (MHz), DC to fs/2")
+    ax.set_ylabel("dBc")
+    r = sfdr.tone_figures(power, k)
+    ax.set_title(f"sfdr23, tt, schematic: SFDR {r['sfdr_dbc']:.1f} dBc, SNDR {r['sndr_db']:.1f} dB", fontsize=9)
+    fig.tight_layout()
+    fig.savefig(OUT / "sfdr23_tt.png")
+
+
+def inl_plot(spec):
+    worst, best = None, -1
+    for run in sorted((spec / "static").glob("ss_cold_sample_*")):
+        _, d = wave.read(run / "static.txt", 3)
+        times, order = static.read_reads(ROOT / "benches" / "stim" / "static_codes.txt")
+        rank = np.argsort(order)
+        r = static.linearity(np.arange(256), np.interp(times, d[:, 0], d[:, 1])[rank],
+                             np.interp(times, d[:, 0], d[:, 2])[rank])
+        if r["inl_lsb"] > best:
+            best, worst = r["inl_lsb"], (run.name, r)
+    name, r = worst
+    fig, ax = plt.subplots(figsize=(6.4, 2.8), dpi=100)
+    ax.plot(r["inl"], lw=0.9, label="INL")
+    ax.plot(np.arange(1, 256), r["dnl"], lw=0.6, label="DNL")
+    ax.set_xlabel("code")
+    ax.set_ylabel("LSB")
+    ax.set_title(f"static, {name.replace('_', ' ')}, schematic with mismatch: worst INL {r['inl_lsb']:.2f} LSB",
+                 fontsize=9)
+    ax.legend(fontsize=7)
+    fig.tight_layout()
+    fig.savefig(OUT / "inl_ss_cold.png")
+
+
+if __name__ == "__main__":
+    spec = pathlib.Path(sys.argv[1])
+    func_plot(spec)
+    sfdr_plot(spec)
+    inl_plot(spec)

@@ -46,11 +46,45 @@ logic's flow are still to come) and was printed by the run named beside it. "CI"
 `signoff run signoff/monsteer.toml`, run by `.ci/run`; mismatch rows take the worst of 10 fixed-seed
 samples. doc/results.md keeps every figure of the last runs, by corner.
 
-RESULTS_TABLE
+| row (specification) | limit | result | worst at | from | run |
+|---|---|---|---|---|---|
+| INL, endpoint fit, 10 mismatch samples a corner | ≤ 0.7 LSB | 0.39 LSB (0.10–0.39) | ss_cold, sample 10 | schematic | CI |
+| DNL, same runs | ≤ 0.5 LSB | 0.36 LSB (0.08–0.36) | ss_cold, sample 7 | schematic | CI |
+| SFDR, 23.4375 MHz, 128 samples, full scale | ≥ 50 dBc | 61.4 dBc (tt 61.8, ss_cold 61.5) | ff_hot | schematic | CI |
+| full-scale current | 3.8–4.2 mA | 4.027–4.050 mA | ff_hot | schematic | CI |
+| wake-up to 0.5 LSB of mid-scale | ≤ 1 us | 0.166 us (0.161–0.166) | tt | schematic | CI |
+| AVDD current in power-down, 85 C | ≤ 2 uA | 0.050 uA (0.025–0.050) | ff_hot | schematic | CI |
+| power, 95.3125 MHz tone | ≤ 32 mW | 19.1 mW | tt | schematic | CI |
+| whole circuit, worst sampled error (func_tt, func) | ≤ 1 LSB | 0.055 LSB (0.054–0.055) | ff_hot | schematic | CI |
+| stretch: SFDR at 95.3125 MHz | ≥ 45 dBc | 59.4 dBc | tt | schematic | CI |
+| stretch: SNDR near Nyquist | ≥ 47 dB | not built (the model comes later) | | model | |
+| model against transistors, SFDR at 23.4 MHz | ≤ 3 dB | not built (the model comes later) | | model | |
+| logic bench, reset test, flow DRC and slack | 0 / 0 / 0 / ≥ 0 ns | not built (the logic's benches and flow come later) | | | |
+
+| row (the project's own, from the second review) | limit | result | worst at | from | run |
+|---|---|---|---|---|---|
+| latch setup: code at every driver's latch before it opens | ≥ 0.5 ns | 0.92 ns | ss_cold | schematic | CI |
+| latch hold: after it closes | ≥ 0.2 ns | 0.33 ns | ff_hot | schematic | CI |
+| latch hold, DVDD 1.32 V with AVDD 3.0 V | ≥ 0.2 ns | 0.23 ns | ff_hot | schematic | CI |
+| latch setup, DVDD 1.08 V with AVDD 3.6 V | ≥ 0.5 ns | 0.89 ns | ss_cold | schematic | CI |
+| VLO's distance from its final level 1 us after release | ≤ 20 mV | 0.013 mV | ss_cold | schematic | CI |
+
+"CI" is the run of `bash .ci/run` on a clean clone named in doc/results.md, with its date and commit.
+The sfdr23 SNDR is 51.6–52.0 dB (not a row). The block benches behind the review's driver and VLO
+rules (crossing 0.020–0.028 V below AVDD, node dip ≤ 0.059 V, pull-down overdrive ≥ 0.87 V, VLO ripple
+≤ 6.8 mV at every corner and at ss_cold with AVDD 3.6 V) are in doc/results.md.
 
 Only `SIGNOFF PASS` is signed off. Until the drawn array, the model, the logic's benches and flow, the
 planted faults and the datasheet exist, the verdict is `SIGNOFF OPEN`: everything that failed stands in
 `signoff/pending`, which CI prints, with its reason and best figure.
+
+![func at tt](doc/func_tt.png)
+![sfdr23 at tt](doc/sfdr23_tt.png)
+![INL and DNL, worst ss_cold sample](doc/inl_ss_cold.png)
+
+The curves come from the CI run's folders by `make plots` (doc/plots.py): the whole circuit's output
+through the func codes with its samples, the 23.4375 MHz spectrum, and the worst mismatch sample's INL
+and DNL at ss_cold; all from the schematic.
 
 ## Running it
 
@@ -63,7 +97,7 @@ make test     # installs numpy and pytest from PyPI, runs the measurement tests,
 
 `.ci/run` calls `make test` and prints `signoff/pending`. More targets: `make blocks` (driver and VLO
 block benches at every corner and at ss with AVDD 3.6 V), `make sfdr95-corners` (the stretch row's
-corner sweep), `make step-check` (sfdr23 at tt with a 10 ps maximum step).
+corner sweep), `make step-check` (sfdr23 at tt with a 10 ps maximum step), `make plots`.
 
 Tools it needs, all found on PATH:
 
@@ -77,7 +111,21 @@ Tools it needs, all found on PATH:
 
 ## CPU time
 
-CPU_TABLE
+Each run is one ngspice process on one core; these are the minutes from its start to its end during
+the CI run named in doc/results.md (8 cores, 8 runs at a time, so close to CPU minutes). The whole CI
+took 28 minutes.
+
+| bench | circuit | tt | ss_cold | ff_hot | runs in CI |
+|---|---|---|---|---|---|
+| static | dac_core + rload, 256-code staircase | 2.6–3.0 | 2.6–3.2 | 2.2–2.7 | 10 mismatch samples a corner |
+| fullscale | dac_core + rload, two operating points | 0.1 | 0.4 | 0.1 | 1 a corner |
+| func | monsteer, 36 clocks from reset | 2.8 | 2.6 (2.4 at AVDD 3.6, DVDD 1.08) | 2.4 (2.1 at AVDD 3.0, DVDD 1.32) | 5 |
+| sfdr23 | dac_core + rload, 132 samples | 13.7 | 12.9 | 13.4 | 1 a corner |
+| sfdr95 | monsteer, 135 samples | 15.2 | — | — | 1 (tt) |
+| wakeup | dac_core + rload, 0.25 us + 2.1 us | 10.5 | 9.9 | 10.0 | 1 a corner |
+| pdcurrent | monsteer, 2 us, at 85 C | 1.6 | 1.7 | 1.6 | 1 a corner |
+
+Outside CI: drv 1–2 minutes and vlo about 10 minutes a corner (`make blocks`).
 
 ## Where things are
 

@@ -6,7 +6,35 @@ figure comes from a model. Each table names the command that printed it and when
 
 ## The specification's rows (CI)
 
-CI_TABLE
+Run: `bash .ci/run` on a clean clone (CI_RUN). Each cell is the worst over the run's points at that
+corner (10 mismatch samples for INL and DNL).
+
+| row | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| inl (LSB) | ≤ 0.7 | 0.358 | 0.394 | 0.327 |
+| dnl (LSB) | ≤ 0.5 | 0.333 | 0.360 | 0.311 |
+| sfdr23 (dBc) | ≥ 50 | 61.84 | 61.54 | 61.38 |
+| sfdr23's SNDR (dB, printed, no row) | | 51.58 | 51.91 | 52.01 |
+| full_scale (mA), codes 255 and 0 | 3.8–4.2 | 4.036 / 4.036 | 4.027 / 4.027 | 4.050 / 4.050 |
+| wakeup (us) | ≤ 1 | 0.166 | 0.161 | 0.161 |
+| wake-up final error against the reference (LSB, printed) | | 5e-9 | 4e-9 | 5e-9 |
+| pd_current at 85 C (uA) | ≤ 2 | 0.034 | 0.025 | 0.050 |
+| power (mW) | ≤ 32 | 19.10 | | |
+| sfdr95 (dBc, stretch) | ≥ 45 | 59.36 (SNDR 48.79 dB) | | |
+| func_tt / func (LSB) | ≤ 1 | 0.054 | 0.055 | 0.055 |
+| latch_setup (ns) | ≥ 0.5 | 1.51 | 0.92 | 1.80 |
+| latch_hold (ns) | ≥ 0.2 | 0.61 | 1.14 | 0.33 |
+| latch_hold_fast_logic (ns), AVDD 3.0 V, DVDD 1.32 V | ≥ 0.2 | | | 0.23 |
+| latch_setup_slow_logic (ns), AVDD 3.6 V, DVDD 1.08 V | ≥ 0.5 | | 0.89 | |
+| vlo_wake (mV) | ≤ 20 | 0.004 | 0.013 | 0.002 |
+
+Not measured, and listed in signoff/pending: model_agreement and sndr_model (the model), logic_bench,
+logic_reset, flow_drc, setup_slack, hold_slack (the logic's benches and flow).
+
+The wake-up output is back at the reference level to 5e-9 LSB: once every node has settled, the
+wake-up run and the PD-low reference reach the same operating point. At ss_cold the fullscale bench's
+first operating point converges only through ngspice's transient fallback (signoff prints a note);
+its 4.027 mA equals the bias block bench's figure at that corner.
 
 ## Block benches for the review's rules (R1, R2, R9)
 
@@ -62,4 +90,6 @@ window to the last four clocks (doc/failures.md).
 
 ## CPU time
 
-CPU_DETAIL
+Minutes from each run's start to its end during the CI run above (one ngspice process a core, eight at
+a time): the README's CPU table. The whole of `.ci/run` took 1,685 s (28 minutes) on 8 cores, about
+185 CPU-minutes of simulation, 81 of them the 30 static staircases.
