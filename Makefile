@@ -1,7 +1,7 @@
 # monsteer: build every netlist from source, run the main bench, run the tests and the sign-off.
 #   make            netlists (xschem, Yosys), stimuli, then the func bench at typical
 #   make test       measurement tests (pytest), then `signoff run` on every configuration in signoff/
-#   make blocks     the driver and VLO block benches at every corner and at ss with AVDD 3.6 V
+#   make blocks     the driver and VLO block benches at every corner, at ss with AVDD 3.6 V and ff with 3.0 V
 #   make sfdr95-corners   the stretch row's corner sweep (recorded in doc/, not run by CI)
 #   make step-check       sfdr23 at tt with a 10 ps maximum step, against the bench's 25 ps
 #   make plots            the curves in doc/ from the last `make test`
@@ -60,6 +60,7 @@ signoff: netlists stimuli
 blocks: netlists
 	signoff sim signoff/monsteer.toml drv vlo --corner tt,ss_cold,ff_hot
 	signoff sim signoff/monsteer.toml drv vlo --corner ss_cold --at vdd=3.6
+	signoff sim signoff/monsteer.toml drv vlo --corner ff_hot --at vdd=3.0
 
 sfdr95-corners: netlists stimuli
 	signoff sim signoff/monsteer.toml sfdr95 --corner tt,ss_cold,ff_hot

@@ -9,8 +9,8 @@ also without simulation; each was then run on the circuit where a short simulati
 
 "Covered by" names the bench or test that now shows each rule and what its run printed. All figures
 are from the schematic netlists (no block is drawn yet). Block benches were run with
-``make blocks`` (``signoff sim signoff/monsteer.toml drv vlo`` at tt, ss_cold, ff_hot and at ss_cold
-with AVDD 3.6 V); the rows of the specification by ``signoff run signoff/monsteer.toml`` (CI) and
+``make blocks`` (``signoff sim signoff/monsteer.toml drv vlo`` at tt, ss_cold, ff_hot, at ss_cold
+with AVDD 3.6 V and at ff_hot with AVDD 3.0 V: five conditions); the rows of the specification by ``signoff run signoff/monsteer.toml`` (CI) and
 ``signoff sim`` at tt while designing. doc/results.md keeps the figures of the last runs.
 
 First review (R1 to R9)
@@ -33,15 +33,15 @@ First review (R1 to R9)
      - Every pull-down to VLO has ≥ 0.4 V overdrive at its real V_SB. swdrv pulls down with hv PMOS
        only, gates driven to AVSS, so the overdrive does not depend on VLO.
      - ``drv`` bench: pull-down overdrive (PSP operating point, start of the fall) 0.87–1.09 V,
-       GP/GN fall 68–105 ps, at all four conditions.
+       GP/GN fall 68–105 ps, at all five conditions.
    * - R2
      - A 60 % crossing leaves both switches 0.28 V under threshold for ~47 ps, and a unary cell's
        common node drops 0.24 V a toggle, past the cascode's margin.
      - costs SFDR; breaks the driver's premise
      - GP/GN cross within 0.15 V of AVDD, node dip ≤ 0.1 V: each pull-down turns on only after the
        other output's pull-up (break-before-make from the latch's own nodes).
-     - ``drv`` bench (swdrv + cellsw with 16 units): crossing 0.020–0.028 V below AVDD, node dip
-       0.050–0.059 V, at all four conditions.
+     - ``drv`` bench (swdrv + cellsw with 16 units): crossing 0.019–0.028 V below AVDD, node dip
+       0.046–0.059 V, at all five conditions.
    * - R3
      - Code 255 gives V(OUTP) − V(OUTN) = −100 mV, so a polarity check on OUTP − OUTN flags the right
        circuit; I_FS read as V/25 ohm errs by the load's corner spread (3.79 mA at ff_hot for an exact
@@ -49,7 +49,7 @@ First review (R1 to R9)
      - breaks func, full_scale, the polarity test
      - Output = I_OP − I_ON, rising with code, seen as V(OUTN) − V(OUTP); 0 V ammeters for absolute
        current; endpoint line from codes 0 and 255 of the same run; one sample a code at CLK's rise.
-     - ``fullscale`` (ammeters; 4.036 mA at tt), ``static`` and ``func`` (endpoint lines);
+     - ``fullscale`` (ammeters; 4.027–4.050 mA), ``static`` and ``func`` (endpoint lines);
        measure tests: swapped polarity refused by static, func and the staircase.
    * - R4
      - 0.5 LSB on one output is 0.19 mV; a clock kick on the off gates (~0.21 mV) and the supply's
@@ -57,15 +57,16 @@ First review (R1 to R9)
      - can fail wakeup for no real reason
      - Sample each output once a clock at the func phase; final value and LSB from a reference run
        (see case 2).
-     - ``wakeup`` bench; measure test with a 1 mV clock-rate ripple.
+     - ``wakeup`` bench (0.161–0.166 us, CI); measure test with a 1 mV clock-rate ripple.
    * - R5
      - A DC sweep through monsteer can't set a code: ctrl's flip-flops keep the first solution.
      - breaks inl, dnl, full_scale
      - static and fullscale on dac_core + rload, CLK held low (latches transparent), T/B from bench
        sources. The static sweep then also failed as a DC analysis (gmin stepping at each code,
        doc/failures.md) and runs as a transient staircase, one settled point a code.
-     - ``static`` (INL 0.047 LSB, DNL 0.051 LSB at tt without mismatch, about 4 CPU minutes) and
-       ``fullscale``; ``func`` judges the path through ctrl.
+     - ``static`` (INL ≤ 0.39 LSB, DNL ≤ 0.36 LSB over 10 mismatch samples at each corner, about 2
+       CPU minutes a run in CI) and ``fullscale`` (4.027–4.050 mA); ``func`` judges the path through
+       ctrl (≤ 0.055 LSB).
    * - R6
      - At the plan's own cost per device and point, a 128-sample record on the macro and a wake-up
        run exceed signoff's 30-minute limit, and CI runs 71–88 minutes on 8 cores.
@@ -73,7 +74,7 @@ First review (R1 to R9)
      - Long runs on dac_core; maximum step from the measurement; CPU time recorded per bench and
        corner. The driver was cut from 48 to 21 transistors and the logic from about 970 to 610 to
        fit (doc/failures.md).
-     - README's CPU table; CI time in the closing records of each landing.
+     - README's CPU table: the whole CI took 28 minutes on 8 cores (doc/results.md).
    * - R7
      - The sfdr95 stretch row had no corners, so it ran three long macro runs for a figure that gates
        nothing.
@@ -85,13 +86,14 @@ First review (R1 to R9)
      - can fail pd_current
      - pdcurrent is a transient: reset, a few clocks, PD high, CLK stopped, current averaged at the
        end.
-     - ``pdcurrent``: 0.034 uA at tt, 85 C.
+     - ``pdcurrent``: 0.025–0.050 uA at 85 C over the three corners (CI).
    * - R9
      - At the 95 MHz tone about 12 cells toggle a clock; VLO must sink ~130 uA and ~1 pC in one clock;
        a follower that only sources lets VLO rise and the off switches turn on.
      - breaks sfdr95, power
      - VLO from a PMOS follower that sinks, with cap_cmim decoupling to AVDD.
-     - ``vlo`` bench (19 drivers, 12 toggling every clock): see doc/results.md.
+     - ``vlo`` bench (19 drivers, 12 toggling every clock): ripple 6.2–6.8 mV at all five
+       conditions; AVDD − VLO 1.05–1.27 V under load.
 
 Second review (cases 1 to 5)
 ----------------------------
@@ -112,15 +114,17 @@ Second review (cases 1 to 5)
      - func now times every code change at all 19 latch inputs against the latch clock: setup ≥ 0.5 ns
        and hold ≥ 0.2 ns at every corner, and once with DVDD high / AVDD low (ff_hot) and once the
        other way round (ss_cold).
-     - project rows latch_setup, latch_hold, latch_hold_fast_logic, latch_setup_slow_logic; measure
-       tests for the latch timing (known margins, data in the open phase, inverted clock).
+     - project rows latch_setup (≥ 0.92 ns), latch_hold (≥ 0.33 ns), latch_hold_fast_logic (0.23 ns),
+       latch_setup_slow_logic (0.89 ns), all met in CI; measure tests for the latch timing (known
+       margins, data in the open phase, inverted clock).
    * - 2
      - The wake-up target and LSB were taken from the wake run's own end, so a partial wake-up
        (e.g. half the array current) passed.
      - held
      - Target and LSB per side from a reference run at the same corner with PD low throughout and
        code 0x80.
-     - ``wakeup`` runs both; measure test: a wake-up that settles at half the reference level fails.
+     - ``wakeup`` runs both (CI: back to the reference level within 5e-9 LSB); measure test: a
+       wake-up that settles at half the reference level fails.
    * - 3
      - Capacitance-only extraction makes every AVSS line of the array a short, so a badly fed source
        line (5 mV of drop, 0.4 LSB) passes every row.
@@ -140,5 +144,6 @@ Second review (cases 1 to 5)
      - held
      - The VLO stage has a recharge boost (on while the follower carries no current); the wake-up
        run prints VLO's distance from its final level 1 us after release, held to ≤ 20 mV.
-     - project row vlo_wake. Toggling codes after the wake-up and checking they settle is not built
-       yet (listed).
+     - project row vlo_wake (≤ 0.013 mV in CI); the vlo bench shows VLO settled 0.17–0.19 us after
+       release under a toggling load. Toggling codes after the wake-up and checking they settle is not
+       built yet (listed as wakeup_toggle).

@@ -72,7 +72,8 @@ samples. doc/results.md keeps every figure of the last runs, by corner.
 "CI" is the run of `bash .ci/run` on a clean clone named in doc/results.md, with its date and commit.
 The sfdr23 SNDR is 51.6–52.0 dB (not a row). The block benches behind the review's driver and VLO
 rules (crossing 0.020–0.028 V below AVDD, node dip ≤ 0.059 V, pull-down overdrive ≥ 0.87 V, VLO ripple
-≤ 6.8 mV at every corner and at ss_cold with AVDD 3.6 V) are in doc/results.md.
+≤ 6.8 mV, at every corner, at ss_cold with AVDD 3.6 V and at ff_hot with AVDD 3.0 V) are in
+doc/results.md.
 
 Only `SIGNOFF PASS` is signed off. Until the drawn array, the model, the logic's benches and flow, the
 planted faults and the datasheet exist, the verdict is `SIGNOFF OPEN`: everything that failed stands in
@@ -96,7 +97,7 @@ make test     # installs numpy and pytest from PyPI, runs the measurement tests,
 ```
 
 `.ci/run` calls `make test` and prints `signoff/pending`. More targets: `make blocks` (driver and VLO
-block benches at every corner and at ss with AVDD 3.6 V), `make sfdr95-corners` (the stretch row's
+block benches at every corner, at ss with AVDD 3.6 V and at ff with AVDD 3.0 V), `make sfdr95-corners` (the stretch row's
 corner sweep), `make step-check` (sfdr23 at tt with a 10 ps maximum step), `make plots`.
 
 Tools it needs, all found on PATH:
@@ -112,18 +113,18 @@ Tools it needs, all found on PATH:
 ## CPU time
 
 Each run is one ngspice process on one core; these are the minutes from its start to its end during
-the CI run named in doc/results.md (8 cores, 8 runs at a time, so close to CPU minutes). The whole CI
-took 28 minutes.
+the CI run named in doc/results.md (8 cores, 8 runs at a time, and one more job of 18 minutes
+beside them, so close to CPU minutes). The whole CI took 1,651 s (28 minutes).
 
 | bench | circuit | tt | ss_cold | ff_hot | runs in CI |
 |---|---|---|---|---|---|
-| static | dac_core + rload, 256-code staircase | 2.6–3.0 | 2.6–3.2 | 2.2–2.7 | 10 mismatch samples a corner |
+| static | dac_core + rload, 256-code staircase | 2.1–2.3 | 2.0–2.2 | 2.2–2.5 | 10 mismatch samples a corner |
 | fullscale | dac_core + rload, two operating points | 0.1 | 0.4 | 0.1 | 1 a corner |
-| func | monsteer, 36 clocks from reset | 2.8 | 2.6 (2.4 at AVDD 3.6, DVDD 1.08) | 2.4 (2.1 at AVDD 3.0, DVDD 1.32) | 5 |
-| sfdr23 | dac_core + rload, 132 samples | 13.7 | 12.9 | 13.4 | 1 a corner |
-| sfdr95 | monsteer, 135 samples | 15.2 | — | — | 1 (tt) |
-| wakeup | dac_core + rload, 0.25 us + 2.1 us | 10.5 | 9.9 | 10.0 | 1 a corner |
-| pdcurrent | monsteer, 2 us, at 85 C | 1.6 | 1.7 | 1.6 | 1 a corner |
+| func | monsteer, 36 clocks from reset | 2.9 | 2.9 (2.9 at AVDD 3.6, DVDD 1.08) | 2.6 (2.5 at AVDD 3.0, DVDD 1.32) | 5 |
+| sfdr23 | dac_core + rload, 132 samples | 14.4 | 13.9 | 14.3 | 1 a corner |
+| sfdr95 | monsteer, 135 samples | 16.2 | — | — | 1 (tt) |
+| wakeup | dac_core + rload, 0.25 us + 2.1 us | 10.9 | 10.7 | 10.8 | 1 a corner |
+| pdcurrent | monsteer, 2 us, at 85 C | 1.7 | 1.7 | 1.7 | 1 a corner |
 
 Outside CI: drv 1–2 minutes and vlo about 10 minutes a corner (`make blocks`).
 
