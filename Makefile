@@ -2,7 +2,7 @@
 #   make            netlists (xschem, Yosys), stimuli, then the func bench at typical
 #   make test       measurement tests (pytest), then `signoff run` on every configuration in signoff/
 #   make blocks     the driver and VLO block benches at every corner, at ss with AVDD 3.6 V and ff with 3.0 V
-#   make sfdr95-corners   the stretch row's corner sweep (recorded in doc/, not run by CI)
+#   make sfdr95-corners   the stretch row's corner sweep (its figures are in doc/results.md; not run by CI)
 #   make step-check       sfdr23 at tt with a 10 ps maximum step, against the bench's 25 ps
 #   make plots            the curves in doc/ from the last `make test`
 SHELL := /bin/bash

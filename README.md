@@ -56,7 +56,7 @@ samples. doc/results.md keeps every figure of the last runs, by corner.
 | AVDD current in power-down, 85 C | ≤ 2 uA | 0.050 uA (0.025–0.050) | ff_hot | schematic | CI |
 | power, 95.3125 MHz tone | ≤ 32 mW | 19.1 mW | tt | schematic | CI |
 | whole circuit, worst sampled error (func_tt, func) | ≤ 1 LSB | 0.055 LSB (0.054–0.055) | ff_hot | schematic | CI |
-| stretch: SFDR at 95.3125 MHz | ≥ 45 dBc | 59.4 dBc | tt | schematic | CI |
+| stretch: SFDR at 95.3125 MHz | ≥ 45 dBc | 59.4 dBc (58.97 at ff_hot, 59.31 at ss_cold by `make sfdr95-corners`) | tt | schematic | CI |
 | stretch: SNDR near Nyquist | ≥ 47 dB | not built (the model comes later) | | model | |
 | model against transistors, SFDR at 23.4 MHz | ≤ 3 dB | not built (the model comes later) | | model | |
 | logic bench, reset test, flow DRC and slack | 0 / 0 / 0 / ≥ 0 ns | not built (the logic's benches and flow come later) | | | |

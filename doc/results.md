@@ -7,7 +7,9 @@ figure comes from a model. Each table names the command that printed it and when
 ## The specification's rows (CI)
 
 Run: `bash .ci/run` on a clean clone of commit 40771d9 with an empty HOME, 2026-12-21 21:00–21:28,
-1,651 s in all; verdict SIGNOFF OPEN (the open items are the rows whose benches come later). Each cell is the worst over the run's points at that
+1,651 s in all; verdict SIGNOFF OPEN (the open items are the rows whose benches come later). A second
+run on a clean clone of commit 6e0cad1 (21:41–22:12, 1,856 s, with the two sfdr95 corner runs beside it)
+printed the same table, figure for figure. Each cell is the worst over the run's points at that
 corner (10 mismatch samples for INL and DNL).
 
 | row | limit | tt | ss_cold | ff_hot |
@@ -36,6 +38,16 @@ The wake-up output is back at the reference level to 5e-9 LSB: once every node h
 wake-up run and the PD-low reference reach the same operating point. At ss_cold the fullscale bench's
 first operating point converges only through ngspice's transient fallback (signoff prints a note);
 its 4.027 mA equals the bias block bench's figure at that corner.
+
+## The stretch row's corner sweep (`make sfdr95-corners`, outside CI)
+
+`signoff sim signoff/monsteer.toml sfdr95 --corner ss_cold,ff_hot`, 2026-12-21 21:41–22:10 (tt is CI's run):
+
+| figure | tt (CI) | ss_cold | ff_hot |
+|---|---|---|---|
+| SFDR at 95.3125 MHz (dBc), stretch ≥ 45 | 59.36 | 59.31 | 58.97 |
+| SNDR (dB, printed) | 48.79 | 48.75 | 48.80 |
+| power, every supply (mW) | 19.10 | 16.79 | 21.68 |
 
 ## Block benches for the review's rules (R1, R2, R9)
 
