@@ -20,20 +20,12 @@ from . import MeasureError
 from . import wave
 
 
-def crossings(t, v, level):
-    """Times at which v crosses level either way (linear interpolation)."""
-    above = v >= level
-    idx = np.nonzero(above[:-1] != above[1:])[0]
-    frac = (level - v[idx]) / (v[idx + 1] - v[idx])
-    return t[idx] + frac * (t[idx + 1] - t[idx]), above[idx + 1]
-
-
 def margins(t, ck, data):
     """Return (setup, hold) in seconds, the worst over every transition of every data column."""
     lo, hi = float(np.min(ck)), float(np.max(ck))
     if hi - lo < 1.0:
         raise MeasureError(f"CK swings only {hi - lo:.3g} V: no latch clock in the record")
-    edges, rising = crossings(t, ck, 0.5 * (lo + hi))
+    edges, rising = wave.crossings(t, ck, 0.5 * (lo + hi))
     if not np.any(rising):
         raise MeasureError("CK never rises in the record")
     first_rise = edges[np.argmax(rising)]
@@ -42,7 +34,7 @@ def margins(t, ck, data):
         dlo, dhi = float(np.min(d)), float(np.max(d))
         if dhi - dlo < 1.0:
             continue                        # this line never switched in the record
-        times, _ = crossings(t, d, 0.5 * (dlo + dhi))
+        times, _ = wave.crossings(t, d, 0.5 * (dlo + dhi))
         for tx in times[times > first_rise]:
             k = np.searchsorted(edges, tx) - 1          # the last CK edge before the transition
             if rising[k]:

@@ -61,6 +61,14 @@ def read(path, ncols, what="waveform"):
     return names, data
 
 
+def crossings(t, v, level):
+    """Times at which v crosses level either way (linear interpolation), and whether each rises."""
+    above = v >= level
+    idx = np.nonzero(above[:-1] != above[1:])[0]
+    frac = (level - v[idx]) / (v[idx + 1] - v[idx])
+    return t[idx] + frac * (t[idx + 1] - t[idx]), above[idx + 1]
+
+
 def rising_edges(t, v, what="clock"):
     """Times at which v rises through its mid level (linear interpolation between points).
 
@@ -70,8 +78,5 @@ def rising_edges(t, v, what="clock"):
     lo, hi = float(np.min(v)), float(np.max(v))
     if hi - lo < 0.3:
         raise MeasureError(f"{what} swings only {hi - lo:.3g} V: no clock in the record")
-    mid = 0.5 * (lo + hi)
-    above = v >= mid
-    idx = np.nonzero(~above[:-1] & above[1:])[0]
-    frac = (mid - v[idx]) / (v[idx + 1] - v[idx])
-    return t[idx] + frac * (t[idx + 1] - t[idx])
+    times, rising = crossings(t, v, 0.5 * (lo + hi))
+    return times[rising]
