@@ -60,11 +60,7 @@ def sfdr_plot(spec):
 def inl_plot(spec):
     worst, best = None, -1
     for run in sorted((spec / "static").glob("ss_cold_sample_*")):
-        _, d = wave.read(run / "static.txt", 3)
-        times, order = static.read_reads(ROOT / "benches" / "stim" / "static_codes.txt")
-        rank = np.argsort(order)
-        r = static.linearity(np.arange(256), np.interp(times, d[:, 0], d[:, 1])[rank],
-                             np.interp(times, d[:, 0], d[:, 2])[rank])
+        r = static.analyse(run / "static.txt", ROOT / "benches" / "stim" / "static_codes.txt")
         if r["inl_lsb"] > best:
             best, worst = r["inl_lsb"], (run.name, r)
     name, r = worst

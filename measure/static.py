@@ -2,8 +2,8 @@
 
 Columns: code, i_op, i_on (A), from a DC sweep; or, from a transient staircase, time, i_op, i_on
 with a codes file that gives, one line per code, the time at which it is read and the code (lines
-starting with # are comments); each of 0..255 must be read exactly once. The output y = i_op - i_on rises with code (architecture,
-"Output sign and scale (R3)"). Endpoint line through y(0) and y(255):
+starting with # are comments); each of 0..255 must be read exactly once. The output
+y = i_op - i_on rises with code (architecture, "Output sign and scale (R3)"). Endpoint line through y(0) and y(255):
     LSB = (y255 - y0) / 255
     INL_k = (y_k - y0) / LSB - k
     DNL_k = (y_k - y_(k-1)) / LSB - 1
@@ -61,18 +61,22 @@ def read_reads(path):
     return np.array(times), np.array(codes)
 
 
-def run(path, codes=None):
+def analyse(path, codes=None):
+    """linearity() of a DC sweep file, or of a staircase file read at the codes file's times."""
     _, data = wave.read(path, 3, "static sweep")
     if codes is None:
-        r = linearity(data[:, 0], data[:, 1], data[:, 2])
-    else:
-        times, order = read_reads(codes)
-        t = data[:, 0]
-        if times[0] < t[0] or times[-1] > t[-1]:
-            raise MeasureError(f"the staircase in {path} ends at {t[-1]:.4g} s, before its last read "
-                               f"at {times[-1]:.4g} s (truncated?)")
-        rank = np.argsort(order)
-        i_op = np.interp(times, t, data[:, 1])[rank]
-        i_on = np.interp(times, t, data[:, 2])[rank]
-        r = linearity(np.arange(NCODES), i_op, i_on)
+        return linearity(data[:, 0], data[:, 1], data[:, 2])
+    times, order = read_reads(codes)
+    t = data[:, 0]
+    if times[0] < t[0] or times[-1] > t[-1]:
+        raise MeasureError(f"the staircase in {path} runs {t[0]:.4g} .. {t[-1]:.4g} s, and its reads "
+                           f"{times[0]:.4g} .. {times[-1]:.4g} s (truncated?)")
+    rank = np.argsort(order)
+    i_op = np.interp(times, t, data[:, 1])[rank]
+    i_on = np.interp(times, t, data[:, 2])[rank]
+    return linearity(np.arange(NCODES), i_op, i_on)
+
+
+def run(path, codes=None):
+    r = analyse(path, codes)
     return {"inl_lsb": r["inl_lsb"], "dnl_lsb": r["dnl_lsb"], "ifs_ma": r["ifs_ma"]}
