@@ -170,3 +170,15 @@ corner that showed them; all are from the schematic unless said otherwise.
 - **Fix:** `rshunt=1e12` in the bench's options (at most 3.6 pA a node): KLU's gmin stepping then
   converges at every corner, and no bench in CI falls back.
 
+
+## CI above its 160 CPU-minute aim (static)
+- **Seen:** the CI run of 8e92f18 took 168 CPU-minutes; static's 30 runs are 87 of them.
+- **Cause:** each code's one-line flip toggles a level shifter, latch and driver, so ngspice takes about
+  30 time points and 110 Newton iterations a code, whatever the hold time; every iteration evaluates
+  every PSP device (the array's 97 dummies among them).
+- **Tried:** four levers on the first 32 codes of the staircase at tt, no mismatch, one ngspice thread
+  (hand runs of the CI deck, 2026-12-22): a 2 ns maximum step (3 % faster, recorded earlier); a hold of
+  3 ns or 2 ns a code (3.5 % and 7 % fewer iterations, reads within 0.001 LSB); trapezoidal integration
+  (24 % faster, but reads off by up to 0.23 LSB: not taken); `bypass=1` (1 to 7 % faster within the
+  machine's spread, reads unchanged). Looser abstol and vntol gave nothing (recorded earlier).
+- **Fix:** none that keeps the rows: the figure stays in signoff/pending (ci_cpu) at 168 CPU-minutes.
