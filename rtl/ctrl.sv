@@ -1,24 +1,4 @@
-// ctrl: the conversion-control logic of monsteer (1.2 V, sg13g2_stdcell).
-//
-// Input register on CLK's rising edge; asynchronous active-low RST_N loads mid-scale 0x80
-// (offset binary, bit 7 set). A 4->15 binary-to-thermometer decoder turns the top nibble m
-// into T[0..m-1] high, the rest low (T[k] = D[7:4] > k). The binary bits B[3:0] = D[3:0] pass
-// a delay matched to the decoder, and all 19 lines then pass one row of equal buffers, so they
-// settle together: late enough after CLK rises that the switch drivers' latches have closed
-// (hold), early enough to be settled before CLK falls (setup).
-//
-// T and B are combinational after the register: they change t_launch + t_cq + t_dec + t_row
-// after CLK rises, where t_launch is a delay on the register's clock. Budget (architecture,
-// "Budgets", latch timing): fastest line >= 0.7 ns after CLK at ff_hot, slowest <= 1.8 ns at
-// ss_cold.
-//
-// Timing is set by structure, so the launch delay, the decoder, the matched delay and the row
-// are the kit's cells named here, and synthesis keeps them: every one of the 19 lines passes
-// the same stages,
-//   register -> literal buffer -> level 1 (inv or nand) -> level 2 (nand) -> output buffer.
-// A decoder left to the mapper came out 0 to 5 stages deep (T[7] is bit 7 itself, T[14] a chain
-// of and gates), which put 0.5 to 0.7 ns of skew between the lines at ss_cold. The kit's
-// Verilog models of these cells are plain gates, so the RTL simulates as written.
+// Input register, thermometer decoder and matched binary delay of monsteer.
 
 module ctrl (
   input  logic        CLK,
@@ -31,40 +11,45 @@ module ctrl (
   localparam logic [7:0] RESET_CODE = 8'h80;  // mid-scale
 
   logic        clk_d;  // CLK after the launch delay
-  logic [7:0]  q;      // input register
-  logic [7:0]  p;      // register outputs after the literal buffers
-  logic [14:0] t_dec;  // decoder outputs
-  logic [3:0]  b_dly;  // binary bits after the matched delay
+  logic [7:0]  q;
+  logic [7:0]  p;      // after the literal buffers
+  logic [14:0] t_dec;
+  logic [3:0]  b_dly;
 
-  // Launch delay: one chain on the register's clock sets the hold margin for all 19 lines at
-  // once (a delay cell on each line cost 19 times the devices); it acts on CLK's rising edge
-  // only, so its rise/fall asymmetry adds no skew between lines that rise and lines that fall.
-  // D changes half a period away from CLK's rising edge, so the register keeps its setup and
-  // hold on the delayed clock.
+  // Every line passes the same named kit cells, kept through synthesis: literal buffer, two NAND
+  // levels, row buffer. Left to the mapper, the decoder was 0 to 5 stages deep and the lines were
+  // 0.5 to 0.7 ns apart at ss_cold.
+
+  // LAUNCH DELAY
+  // One delay on the register's clock sets the hold margin of all 19 lines. It acts on the rising
+  // edge alone, so its rise and fall asymmetry adds no skew between lines. D changes half a period
+  // from CLK's rising edge and still meets the register's setup and hold on the delayed clock.
   ctrl_launch u_launch (.a(CLK), .y(clk_d));
 
+  // INPUT REGISTER
   always_ff @(posedge clk_d or negedge RST_N) begin
     if (!RST_N) q <= RESET_CODE;
     else        q <= D;
   end
 
-  // Literal buffers: bit 7 drives 20 decoder inputs, bit 4 eight; the binary bits pass the
-  // same cell so that their t_cq + buffer matches.
+  // LITERAL BUFFERS
+  // Bit 7 drives 20 decoder inputs. The binary bits pass the same cell to match its delay.
   for (genvar i = 0; i < 8; i++) begin : g_lit
     (* keep *) sg13g2_buf_8 u_buf (.A(q[i]), .X(p[i]));
   end
 
+  // DECODER
   ctrl_dec u_dec (.x(p[7:4]), .t(t_dec));
 
-  // Matched delay for the binary bits: the decoder's two levels, as an inverter and a nand2
-  // with both inputs on it.
+  // MATCHED DELAY
+  // The decoder's two levels, as an inverter and a nand2 with its inputs tied.
   for (genvar i = 0; i < 4; i++) begin : g_bmatch
     logic nb;
     (* keep *) sg13g2_inv_1   u_l1 (.A(p[i]), .Y(nb));
     (* keep *) sg13g2_nand2_1 u_l2 (.A(nb), .B(nb), .Y(b_dly[i]));
   end
 
-  // One equal row of delay cells on all 19 lines.
+  // OUTPUT ROW
   for (genvar k = 0; k < 15; k++) begin : g_trow
     ctrl_row u_row (.a(t_dec[k]), .y(T[k]));
   end
@@ -74,11 +59,9 @@ module ctrl (
 
 endmodule
 
-// 4->15 thermometer decoder, t[k] = (x > k), as two NAND levels: each line is the sum of
-// products of its minimal cover, t = nand(level-1 terms), where a one-literal term x3 enters
-// as inv(x3) and a product as its nand. Every line has gates of its own (no shared level-1
-// gate), so each level-1 output drives one input; a line with a single term takes it on both
-// inputs of its nand2.
+// THERMOMETER DECODER
+// t[k] = x > k, each line a NAND of its minimal cover's terms. No level-1 gate is shared, so each
+// drives one input, and a line with a single term takes it on both inputs of its nand2.
 module ctrl_dec (
   input  logic [3:0]  x,
   output logic [14:0] t
@@ -162,10 +145,9 @@ module ctrl_dec (
   (* keep *) sg13g2_nand2_1 u14 (.A(a14), .B(a14), .Y(t[14]));
 endmodule
 
-// The launch delay: the kit's longest delay cell (sd3), its shortest (sd1) and a buffer that
-// drives the eight flip-flops' clock pins; it centres the lines in the window (0.7 ns at
-// ff_hot, 1.8 ns at ss_cold). With sd2 in place of sd1 the slowest line came at 1.82 ns at
-// ss_cold.
+// LAUNCH DELAY
+// sd3 and sd1 centre the lines in the latches' window (0.7 ns after CLK at ff_hot, 1.8 ns at
+// ss_cold). With sd2 in place of sd1 the slowest line came at 1.82 ns at ss_cold.
 module ctrl_launch (
   input  logic a,
   output logic y
@@ -176,8 +158,7 @@ module ctrl_launch (
   (* keep *) sg13g2_buf_2         u_buf  (.A(m2), .X(y));
 endmodule
 
-// The output row: the same buffer on each of the 19 lines, which drives the line to the
-// switch driver.
+// OUTPUT ROW BUFFER
 module ctrl_row (
   input  logic a,
   output logic y
