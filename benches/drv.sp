@@ -1,34 +1,15 @@
 * drv: clkdrv + 19 swdrv + cellsw block bench (rules R1, R2; latch timing; unary cell output impedance)
-*
-* CLK 200 MHz from DVDD through 300 ohm with 100 ps edges: 50 % rises at 1, 6, 11 ns and falls at 3.5, 8.5, 13.5 ns.
-* Driver 0 is the monitored cell: D from a logic source (1 kohm, 100 ps edges) 0.7 ns after each CLK rise
-* (t_cq + t_dec), high, low at 1.7 ns, high at 6.7 ns, low at 11.7 ns, so it switches both ways, on the falls
-* at 3.5 ns (GP falls), 8.5 ns (GP rises) and 13.5 ns. It drives a cellsw with the 16 unit sources of a unary cell
-* into rppd 50 ohm || 50 ohm + 2 pF per side (the real load of the DAC).
-* Drivers 1..18 are the rest of the clock load. Each drives a cellsw fed by one unit source, and each gets
-* its own D edges, so one run sweeps the latch timing: D rises at 8.5 ns + u_k (setup sweep) and falls at
-* 11 ns + h_k (hold sweep).
-*   setup: the switching instant of driver k moves by more than 10 ps (the skew budget) from that of
-*          driver 1 (D at 6.7 ns): the first u that loses it, interpolated, is the latch's setup point;
-*          tsetup_ns = how much later than the nominal 6.7 ns D could arrive.
-*   hold:  a D fall that reaches the latch before it closes moves GP before 13.5 ns; the earliest h that
-*          keeps GP within 0.1 V of AVDD until 13.4 ns, interpolated, is the latch's hold point;
-*          thold_ns = how much earlier than the nominal 11.7 ns a new D could arrive.
-* VLO: {vdd}-1.2 V through 20 ohm with 50 pF of cap_cmim (the bias block's VLO stage stands in this way).
-* VCAS: a source at 1.85 V (the bias block makes it): the W=2u L=4u stand-in units have V_DSAT 0.54-0.64 V
-* and need V_DS >= V_DSAT + 0.2 V. Unit sources: sg13_hv_nmos W=2u L=4u, gate from a diode unit fed by
-* 15.625 uA (the bench reference; no ideal current in the cell path).
-* ovd_pd_v: |VGS| - VTH of the GP pull-down PMOS (MDP) from the PSP operating point, at the time GP has
-* fallen by 10 % of its swing; ovd_pd_end_v the same at 5.8 ns, when GP has settled at VLO (largest V_SB).
-* The pull-downs to VLO are PMOS only (gate driven to AVSS): there is no isolbox helper, so no ovd_hlp_v.
-* Also printed: tsu_req_ns / th_req_ns (the latch's own setup before, and hold after, CLK's 50 % fall / rise;
-* negative setup = D may arrive after the fall), tsw_rise_ns / tsw_fall_ns and their skew, and the unary
-* cell's operating point and V_DS - V_DSAT margins (m_unit_v, m_cas_v, m_sw_v) from the .op with GP on.
 .include ../build/netlist/clkdrv.spice
 .include ../build/netlist/swdrv.spice
 .include ../build/netlist/cellsw.spice
-* KLU: the default sparse solver spends minutes factoring this matrix at ss_cold (20 s with KLU)
+
+* KLU, because the default sparse solver spends minutes factoring this matrix at ss_cold (20 s with KLU)
 .option klu
+
+* SUPPLIES AND BIAS STAND-INS
+* VCAS at 1.85 V, because the W=2u L=4u stand-in units have V_DSAT 0.54-0.64 V and need
+* V_DS >= V_DSAT + 0.2 V. The bias block's VLO stage stands in as {vdd}-1.2 V through 20 ohm with
+* 50 pF. The units mirror a diode unit fed by 15.625 uA, so no ideal current is in the cell path.
 .param vcas=1.85
 VAVDD avdd 0 {vdd}
 VDVDD dvdd 0 {dvdd}
@@ -38,13 +19,18 @@ XCLO vlo 0 cap_cmim w=183u l=183u
 VCAS vcas 0 {vcas}
 IREF avdd vbn 15.625u
 XUD vbn vbn 0 0 sg13_hv_nmos w=2u l=4u ng=1
-* clock
+
+* CLOCK
+* 50 % rises at 1, 6 and 11 ns, falls at 3.5, 8.5 and 13.5 ns
 VCLK clks 0 pulse(0 {dvdd} 0.95n 100p 100p 2.4n 5n)
 RCLK clks clk 300
 XCD avdd 0 dvdd 0 clk ck ckb clkdrv
 XWCK ck 0 cparasitic c=300f
 XWCKB ckb 0 cparasitic c=300f
-* monitored cell
+
+* MONITORED CELL
+* D changes 0.7 ns after CLK rises (t_cq + t_dec) and alternates, so the cell switches both ways. It
+* drives the 16 units of a unary cell into the real load, rppd 50 ohm || 50 ohm + 2 pF per side.
 VD0 d0s 0 pwl(0 {dvdd} 1.65n {dvdd} 1.75n 0 6.65n 0 6.75n {dvdd} 11.65n {dvdd} 11.75n 0)
 RD0 d0s d0 1k
 X0 avdd 0 dvdd 0 vlo ck ckb d0 gp0 gn0 swdrv
@@ -73,7 +59,10 @@ RTP opl tp 50
 RTN onl tn 50
 XCTP tp avdd cap_cmim w=36.5u l=36.5u
 XCTN tn avdd cap_cmim w=36.5u l=36.5u
-* drivers 1..18: rest of the clock load and the latch timing sweep
+
+* LATCH TIMING SWEEP
+* Drivers 1..18 are the rest of the clock load, each with one unit. D rises at 8.5 ns + u_k (setup)
+* and falls at 11 ns + h_k (hold).
 VD1 d1s 0 pwl(0 0 6.650n 0 6.750n {dvdd} 10.550n {dvdd} 10.650n 0)
 RD1 d1s d1 1k
 X1 avdd 0 dvdd 0 vlo ck ckb d1 gp1 gn1 swdrv
@@ -164,17 +153,21 @@ RD18 d18s d18 1k
 X18 avdd 0 dvdd 0 vlo ck ckb d18 gp18 gn18 swdrv
 XC18 0 vcas s18 gp18 gn18 avdd avdd cellsw
 XU18 s18 vbn 0 0 sg13_hv_nmos w=2u l=4u ng=1
+
 .save v(clk) v(ck) v(ckb) v(gp0) v(gn0) v(xc0.cn) v(s0) v(iop) v(ion) v(vlo) v(avdd) v(dvdd) v(gp1) v(gn1) v(gp2) v(gn2) v(gp3) v(gn3) v(gp4) v(gn4) v(gp5) v(gn5) v(gp6) v(gn6) v(gp7) v(gn7) v(gp8) v(gn8) v(gp9) v(gn9) v(gp10) v(gn10) v(gp11) v(gn11) v(gp12) v(gn12) v(gp13) v(gn13) v(gp14) v(gn14) v(gp15) v(gn15) v(gp16) v(gn16) v(gp17) v(gn17) v(gp18) v(gn18) i(vzp)
 .save @n.x0.xmdp.nsg13_hv_pmos[vgs]
 .save @n.x0.xmdp.nsg13_hv_pmos[vth]
 .control
-* output impedance of the unary cell at IOP, switch on (D of driver 0 starts high)
+* OUTPUT IMPEDANCE
+* unary cell at IOP, switch on (D of driver 0 starts high)
 ac lin 1 23.4375e6 23.4375e6
 let zout23_kohm = mag(v(iop)/vzp#branch)/1e3
 print zout23_kohm
 ac lin 1 70.3125e6 70.3125e6
 let zout70_kohm = mag(v(iop)/vzp#branch)/1e3
 print zout70_kohm
+
+* OPERATING POINT WITH GP ON
 op
 let op_cn_v = v(xc0.cn)
 let op_s_v = v(s0)
@@ -184,6 +177,8 @@ let m_cas_v = @n.xc0.xmcas.nsg13_hv_nmos[vds] - @n.xc0.xmcas.nsg13_hv_nmos[vdss]
 let m_sw_v = @n.xc0.xmsp.nsg13_hv_nmos[vds] - @n.xc0.xmsp.nsg13_hv_nmos[vdss]
 let vdss_unit_v = @n.xu0_0.nsg13_hv_nmos[vdss]
 print op_cn_v op_s_v op_iop_v m_unit_v m_cas_v m_sw_v vdss_unit_v
+
+* TRANSIENT
 tran 2p 14.8n 0 10p
 meas tran x_vhi find v(avdd) at=3n
 meas tran x_vlo find v(vlo) at=3n
@@ -197,18 +192,25 @@ meas tran x_clkf2 when v(clk)=$&x_clk50 fall=2
 meas tran x_clkr3 when v(clk)=$&x_clk50 rise=3
 meas tran x_ckr2 when v(ck)=$&x_ck50 rise=2
 let tck_ns = (x_ckr2 - x_clkr2)*1e9
+
+* gate fall times
 meas tran x_gp90 when v(gp0)=$&x_l90 fall=1 from=3.2n
 meas tran x_gp10 when v(gp0)=$&x_l10 fall=1 from=3.2n
 meas tran x_gn90 when v(gn0)=$&x_l90 fall=1 from=8.2n
 meas tran x_gn10 when v(gn0)=$&x_l10 fall=1 from=8.2n
 let tfall_gp_ps = (x_gp10 - x_gp90)*1e12
 let tfall_gn_ps = (x_gn10 - x_gn90)*1e12
+
+* Overdrive |VGS| - VTH of MDP, the GP pull-down, once GP has fallen by 10 % of its swing and at
+* 5.8 ns, when GP has settled at VLO (largest V_SB).
 meas tran x_vgs find @n.x0.xmdp.nsg13_hv_pmos[vgs] at=$&x_gp90
 meas tran x_vth find @n.x0.xmdp.nsg13_hv_pmos[vth] at=$&x_gp90
 meas tran x_evgs find @n.x0.xmdp.nsg13_hv_pmos[vgs] at=5.8n
 meas tran x_evth find @n.x0.xmdp.nsg13_hv_pmos[vth] at=5.8n
 let ovd_pd_v = abs(x_vgs) - abs(x_vth)
 let ovd_pd_end_v = abs(x_evgs) - abs(x_evth)
+
+* gate crossing and switching instant
 meas tran x_tc1 when v(gp0)=v(gn0) cross=1 from=3.2n to=5.9n
 meas tran x_vc1 find v(gp0) when v(gp0)=v(gn0) cross=1 from=3.2n to=5.9n
 meas tran x_tc2 when v(gp0)=v(gn0) cross=1 from=8.2n to=10.9n
@@ -218,11 +220,15 @@ let tsw_fall_ns = (x_tc1 - x_clkf1)*1e9
 let tsw_rise_ns = (x_tc2 - x_clkf2)*1e9
 let tsw_ns = max(tsw_fall_ns, tsw_rise_ns)
 let tsw_skew_ps = abs(tsw_fall_ns - tsw_rise_ns)*1e3
+
+* dip of the cascode node
 meas tran x_cn1 find v(xc0.cn) at=$&x_clkf1
 meas tran x_cnmin1 min v(xc0.cn) from=$&x_clkf1 to=5.9n
 meas tran x_cn2 find v(xc0.cn) at=$&x_clkf2
 meas tran x_cnmin2 min v(xc0.cn) from=$&x_clkf2 to=10.9n
 let dip_v = max(x_cn1 - x_cnmin1, x_cn2 - x_cnmin2)
+
+* sweep offsets u_k and h_k (ns)
 let uu = vector(18)
 let hh = vector(18)
 let uu[0] = -1.8
@@ -261,6 +267,8 @@ let uu[16] = 1
 let hh[16] = 0.7
 let uu[17] = 1.2
 let hh[17] = 1
+
+* switching instant against driver 1, and GP's excursion before 13.4 ns
 let dd = vector(18)
 let dev = vector(18)
 meas tran x_ts1 when v(gp1)=v(gn1) cross=1 from=7n to=10.95n
@@ -353,6 +361,9 @@ let dd[17] = x_ts18 - x_ts1
 let x_f = max(x_ts18 + 0.3e-9, 10.2e-9)
 meas tran x_hm18 min v(gp18) from=$&x_f to=13.4n
 let dev[17] = x_vhi - x_hm18
+
+* Setup point, interpolated: the first u at which a driver's switching instant moves more than
+* 10 ps (the skew budget) from driver 1's.
 let x_su = 1e9
 let k = 0
 while k < 17
@@ -361,6 +372,8 @@ while k < 17
   end
   let k = k + 1
 end
+
+* Hold point, interpolated: the earliest h that keeps GP within 0.1 V of AVDD until 13.4 ns.
 let x_hd = 1e9
 let k = 0
 while k < 17
@@ -369,7 +382,12 @@ while k < 17
   end
   let k = k + 1
 end
+
 print tfall_gp_ps tfall_gn_ps ovd_pd_v ovd_pd_end_v vcross_below_avdd_v dip_v tck_ns tsw_ns tsw_rise_ns tsw_fall_ns tsw_skew_ps
+
+* tsetup_ns is how much later than the nominal 6.7 ns D could arrive, thold_ns how much earlier than
+* the nominal 11.7 ns. tsu_req_ns and th_req_ns are the latch's own setup before CLK's 50 % fall and
+* hold after its rise (negative setup: D may arrive after the fall).
 if x_su < 1e8
   let tsetup_ns = x_su - (-1.8)
   let tsu_req_ns = -x_su

@@ -1,16 +1,18 @@
 * fullscale: full-scale current at codes 0 and 255 on dac_core + rload, through 0 V ammeters (R3)
-* CLK held low (latches transparent), T/B from bench sources through 1.5 kohm. At code 255 every unit
-* is steered to IOP, at code 0 to ION; each gives one value of ifs_ma, and both are judged.
 .include ../spice/dac_core.spice
 .include ../build/netlist/rload.spice
 .include common_supplies.inc
 
 .param dvdd=1.2
+
+* CLK held low, so the latches are transparent
 Vclk clks 0 0
 Rclk clks clk 200
 Vpd pds 0 0
 Rpd pds pd 1.5k
-* one source level for all 19 lines: all high (code 255) or all low (code 0)
+
+* CODE LINES
+* one level for all 19 lines
 Vsel sel 0 0
 Bcode codes 0 V = V(sel) * V(dvdd)
 RT14 codes t14 1.5k
@@ -41,9 +43,12 @@ Xload avdd outp outn rload
 
 .control
 save i(viop) i(vion)
-* Sparse 1.3 for the operating points: at ss_cold KLU calls the cell cascode's internal source node
-* singular under every gmin and source step, and ngspice falls back to a transient start
+
+* Sparse 1.3 instead of KLU, because at ss_cold KLU finds the cell cascode's internal source node
+* singular under every gmin and source step, and ngspice falls back to a transient start.
 option sparse
+
+* code 0, then code 255, each giving an ifs_ma
 op
 let ion0 = i(vion) * 1000
 echo "ifs_ma = $&ion0"

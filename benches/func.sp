@@ -1,9 +1,4 @@
 * func: the whole macro (ctrl + dac_core + rload) at 200 MS/s from reset through 32 codes
-* Codes 0 and 255 are among them; one sample a code at CLK's rising edge, half a period after the
-* cells switched (R3); the post script draws the endpoint line through the samples at 0 and 255 and
-* prints the worst sampled error in LSB, and the setup and hold margins of the 19 drivers' latches
-* against their clock (the code must reach each latch while it is opaque). D and RST_N come through
-* 1.5 kohm with 100 ps edges; CLK through 200 ohm.
 .include ../spice/monsteer.spice
 .include stim/func.inc
 .include common_supplies.inc
@@ -12,10 +7,11 @@
 
 * LOGIC GROUND
 * dvss_offset moves DVSS against AVSS (ground 0). The logic supply, CLK, RST_N and PD ride on DVSS,
-* so the shared DVDD source is left unloaded here; D comes from the generated stimuli, on ground 0.
+* so the shared DVDD source is left unloaded. D comes from the generated stimuli, on ground 0.
 Vdvss dvss 0 {dvss_offset}
 Vldvdd ldvdd dvss {dvdd}
 
+* INPUTS
 Vclk clks dvss PULSE(0 {dvdd} 1n 100p 100p 2.4n 5n)
 Rclk clks clk 200
 Vrst rsts dvss PWL(0 0 13.5n 0 13.6n {dvdd})
@@ -33,8 +29,10 @@ RD0 d0s d0 1.5k
 
 Xdut avdd 0 ldvdd dvss clk rst_n pd d7 d6 d5 d4 d3 d2 d1 d0 iref outp outn monsteer
 
-* maximum step 50 ps: the figure is read 2.5 ns after each switching edge. reltol 1e-3 and trtol 20
-* here (the configuration sets 1e-4 and 7): the figure is a settled level (doc/results.md compares)
+* TRANSIENT
+* Maximum step 50 ps, as the figure is read 2.5 ns after each switching edge. reltol 1e-3 and
+* trtol 20 instead of the configuration's 1e-4 and 7, because the figure is a settled level
+* (doc/results.md compares them).
 .option reltol=1e-3 trtol=20
 .param maxstep=50p
 .tran 10p {tstop} 0 {maxstep}
@@ -44,8 +42,9 @@ set wr_vecnames
 save v(outp) v(outn) v(clk) v(avdd) v(xdut.xcore.ckb) v(xdut.xcore.xd14.ls) v(xdut.xcore.xd13.ls) v(xdut.xcore.xd12.ls) v(xdut.xcore.xd11.ls) v(xdut.xcore.xd10.ls) v(xdut.xcore.xd9.ls) v(xdut.xcore.xd8.ls) v(xdut.xcore.xd7.ls) v(xdut.xcore.xd6.ls) v(xdut.xcore.xd5.ls) v(xdut.xcore.xd4.ls) v(xdut.xcore.xd3.ls) v(xdut.xcore.xd2.ls) v(xdut.xcore.xd1.ls) v(xdut.xcore.xd0.ls) v(xdut.xcore.xdb3.ls) v(xdut.xcore.xdb2.ls) v(xdut.xcore.xdb1.ls) v(xdut.xcore.xdb0.ls)
 run
 wrdata func.txt v(outn)-v(outp) v(clk)
-* the latch clock and each driver's latch input (its level shifter's output), for setup and hold;
-* the latch is clocked by CKB (transparent while CKB is high), written here as AVDD - CKB, in CK's sense
+
+* latch clock and latch inputs
+* The latch is transparent while CKB is high, so its clock is written as AVDD - CKB, in CK's sense.
 wrdata latch.txt v(avdd)-v(xdut.xcore.ckb) v(xdut.xcore.xd14.ls) v(xdut.xcore.xd13.ls) v(xdut.xcore.xd12.ls) v(xdut.xcore.xd11.ls) v(xdut.xcore.xd10.ls) v(xdut.xcore.xd9.ls) v(xdut.xcore.xd8.ls) v(xdut.xcore.xd7.ls) v(xdut.xcore.xd6.ls) v(xdut.xcore.xd5.ls) v(xdut.xcore.xd4.ls) v(xdut.xcore.xd3.ls) v(xdut.xcore.xd2.ls) v(xdut.xcore.xd1.ls) v(xdut.xcore.xd0.ls) v(xdut.xcore.xdb3.ls) v(xdut.xcore.xdb2.ls) v(xdut.xcore.xdb1.ls) v(xdut.xcore.xdb0.ls)
 .endc
 .end

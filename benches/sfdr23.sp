@@ -1,14 +1,12 @@
 * sfdr23: 23.4375 MHz full-scale tone at 200 MS/s on dac_core + rload: 4 lead-in + 128 coherent samples
-* T/B come from PWL sources (benches/stim/sfdr23.inc, made by make_stimuli.py) through a standard
-* cell's output resistance (1.5 kohm) with 100 ps edges, 0.8 ns after CLK rises, as the logic drives
-* them. The post script resamples the continuous output at 16 points a sample over the record and
-* takes SFDR from DC to fs/2, so glitches and settling count.
 .include ../spice/dac_core.spice
 .include ../build/netlist/rload.spice
 .include stim/sfdr23.inc
 .include common_supplies.inc
 .param dvdd=1.2
 
+* INPUTS
+* T/B change 0.8 ns after CLK rises, through a standard cell's output resistance, as from ctrl
 Vclk clks 0 PULSE(0 {dvdd} 1n 100p 100p 2.4n 5n)
 Rclk clks clk 200
 Vpd pds 0 0
@@ -39,9 +37,10 @@ Viop outp iop 0
 Vion outn ion 0
 Xload avdd outp outn rload
 
-* maximum step 50 ps (1/100 of a sample), set by the spectrum. reltol 1e-3 and trtol 20 here, not the
-* configuration's 1e-4 and 7: a third of the time points; both compared once at tt with a 10 ps step at
-* 1e-4 (doc/results.md)
+* TRANSIENT
+* Maximum step 50 ps (1/100 of a sample), set by the spectrum. reltol 1e-3 and trtol 20 instead of
+* the configuration's 1e-4 and 7, because they take a third of the time points. Both were compared
+* once at tt with a 10 ps step at 1e-4 (doc/results.md).
 .option reltol=1e-3 trtol=20
 .param maxstep=50p
 .tran 10p {tstop} 0 {maxstep}

@@ -1,9 +1,4 @@
 * skew: switching instant of the binary cells against a unary cell's, on delivered charge
-* One clkdrv clocks 19 swdrv + cellsw on the bias block's VBN, VCAS and VLO, with dac_core's wire
-* loads, rload and the bench termination. Five monitored cells (unary, 8, 4, 2, 1 units) switch
-* together at CLK's falls at 3.55 and 8.55 ns, each through its own 0 V ammeters into the output bus.
-* The deck runs twice: with the monitored units on, then with their gates pulled below AVSS, so that
-* the measurement can subtract the switches' C_GD feed-through from each cell's current.
 .include ../build/netlist/bias.spice
 .include ../build/netlist/clkdrv.spice
 .include ../build/netlist/swdrv.spice
@@ -35,7 +30,8 @@ Rclk clks clk 200
 Xclk avdd 0 dvdd 0 clk ck ckb clkdrv
 
 * MONITORED CELLS
-* D rises 0.7 ns after CLK's first rise and falls 0.7 ns after its second, as from ctrl
+* Unary, 8, 4, 2 and 1 units, switching together at CLK's falls at 3.55 and 8.55 ns, each through
+* its own ammeters. D rises 0.7 ns after CLK's first rise and falls 0.7 ns after its second, as from ctrl.
 Vmon mons 0 PWL(0 0 1.7n 0 1.8n {dvdd} 6.7n {dvdd} 6.8n 0)
 * 0 V in the measured run; the reference run sets 1.6 V, which turns the monitored units off
 Vsrc vbn vbm 0
@@ -102,8 +98,8 @@ XUw1_0 sw1 vbm 0 0 sg13_hv_nmos w=4u l=2u ng=1
 Xwsw1 sw1 0 cparasitic c=30f
 
 * STATIC CELLS
-* the other 14 unary cells hold their code, 7 to each side; each line's 16 units are one 16-finger
-* device, which keeps the bus current and capacitance at a fraction of the cost
+* The other 14 unary cells hold their code, 7 to each side. Each line's 16 units are one 16-finger
+* device, which keeps the bus current and capacitance at a fraction of the cost.
 Vhi his 0 {dvdd}
 Rd0 his d0 1.5k
 Xd0 avdd 0 dvdd 0 vlo ck ckb d0 gp0 gn0 swdrv
@@ -188,8 +184,9 @@ Xwvcas vcas 0 cparasitic c=50f
 Xwvlo vlo 0 cparasitic c=50f
 Xwref ref 0 cparasitic c=20f
 
-* maximum step 2 ps: a 10 ps skew of the 1-unit cell is 0.16 fC against 3.6 fC of feed-through,
-* and 1 ps moved no skew by more than 0.01 ps at tt
+* MEASURED RUN
+* Maximum step 2 ps, because a 10 ps skew of the 1-unit cell is 0.16 fC against 3.6 fC of
+* feed-through. 1 ps moved no skew by more than 0.01 ps at tt.
 .control
 set wr_singlescale
 set wr_vecnames
@@ -274,13 +271,17 @@ let i_w4 = i(vpw4) - i(vnw4)
 let i_w2 = i(vpw2) - i(vnw2)
 let i_w1 = i(vpw1) - i(vnw1)
 wrdata skew_on.txt v(clk) i_unary i_w8 i_w4 i_w2 i_w1
+
+* REFERENCE RUN, MONITORED UNITS OFF
+* Their gates go below AVSS, so the measure can subtract the switches' C_GD feed-through. Operating
+* points that gmin and source stepping miss (this run's at tt, both runs' at ss_cold) come from
+* ngspice's transient fallback, which sets the latches because they are transparent and driven at
+* t = 0.
 alter vsrc dc = 1.6
 tran 1p 11.2n 0 2p
-* how far the reference run's gate crossings move from the measured run's (6.6 to 7.3 ps): the
-* measure integrates the feed-through over its whole window, so such a shift does not reach it.
-* Operating points that gmin and source stepping miss (this run's at tt, both runs' at ss_cold)
-* come from ngspice's transient fallback; the latches are transparent and driven at t = 0, so
-* their states are set.
+
+* Gate crossings move 6.6 to 7.3 ps from the measured run's. The measure integrates the
+* feed-through over its whole window, so such a shift does not reach it.
 let offrun_gate_shift_ps = 0
 meas tran x_ou0 when v(gpu)=v(gnu) cross=1 from=3.55n to=5.9n
 let offrun_gate_shift_ps = max(offrun_gate_shift_ps, abs(x_ou0 - tran1.x_tu0)*1e12)
@@ -303,6 +304,7 @@ let offrun_gate_shift_ps = max(offrun_gate_shift_ps, abs(x_ow10 - tran1.x_tw10)*
 meas tran x_ow11 when v(gpw1)=v(gnw1) cross=1 from=8.55n to=10.9n
 let offrun_gate_shift_ps = max(offrun_gate_shift_ps, abs(x_ow11 - tran1.x_tw11)*1e12)
 print offrun_gate_shift_ps
+
 let i_unary = i(vpu) - i(vnu)
 let i_w8 = i(vpw8) - i(vnw8)
 let i_w4 = i(vpw4) - i(vnw4)

@@ -1,21 +1,19 @@
-* static: the transfer of all 256 codes on dac_core + rload (INL, DNL; the architecture's R5)
-* CLK is held low, so every swdrv latch is transparent and its outputs follow T/B. T/B come from
-* bench sources at DVDD levels through a standard cell's output resistance (1.5 kohm), stepping
-* through the 256 codes in an order that flips one line a step (benches/stim/static.inc), each held
-* 4 ns and read 3.9 ns after its step, when the output has settled to far below 0.01 LSB: one
-* settled point per code, taken from a transient because a DC sweep needed gmin stepping at every
-* code (see doc/failures.md). 0 V ammeters between dac_core's IOP/ION and the output nodes give the
-* absolute currents (R3).
+* static: the transfer of all 256 codes on dac_core + rload (INL, DNL; R5)
 .include ../spice/dac_core.spice
 .include ../build/netlist/rload.spice
 .include stim/static.inc
 .include common_supplies.inc
 .param dvdd=1.2
 
+* INPUTS
+* CLK held low, so every latch is transparent and follows T/B
 Vclk clks 0 0
 Rclk clks clk 200
 Vpd pds 0 0
 Rpd pds pd 1.5k
+
+* T/B step through the 256 codes, one line flipping a step. Each code is held 4 ns and read after
+* 3.9 ns, settled to far below 0.01 LSB.
 RT14 t14s t14 1.5k
 RT13 t13s t13 1.5k
 RT12 t12s t12 1.5k
@@ -42,9 +40,11 @@ Viop outp iop 0
 Vion outn ion 0
 Xload avdd outp outn rload
 
-* maximum step 0.5 ns: the figure is read at the end of each settled step. reltol 1e-3 and trtol 20
-* here, not the configuration's 1e-4 and 7: together they cut the time points by 65 % and moved no
-* code's current by more than 3e-4 LSB (20 codes compared at tt; doc/results.md)
+* TRANSIENT
+* A staircase, not a DC sweep, because the sweep needed gmin stepping at every code
+* (doc/failures.md). Maximum step 0.5 ns, as the figure is read at the end of each settled step.
+* reltol 1e-3 and trtol 20 instead of the configuration's 1e-4 and 7 cut the time points by 65 % and
+* moved no code's current by more than 3e-4 LSB (20 codes compared at tt, doc/results.md).
 .option reltol=1e-3 trtol=20
 .param maxstep=0.5n
 .tran 10p {tstop} 0 {maxstep}

@@ -1,9 +1,4 @@
-* vlo: the bias generator's VLO stage under its real load (R9): 19 swdrv, each loaded by a cellsw on
-* the unit array, 12 of them toggling every clock at 200 MS/s (the 95 MHz tone's worst case), clocked
-* by clkdrv. PD is released at 20 ns with the clock already running. Prints vlo_ripple_mv (peak-to-peak
-* over the last 4 clocks), vlo_drift_mv, vlo_mean_v, vlo_avdd_drop_v (AVDD - VLO), vlo_iload_ua
-* (the drivers' mean current into VLO over that window) and vlo_settle_us (PD release -> VLO within
-* 20 mV of vlo_mean_v for good).
+* vlo: the bias generator's VLO stage under its real load of 19 swdrv and cellsw on the array (R9)
 .include ../build/netlist/bias.spice
 .include ../build/netlist/csarray.spice
 .include ../build/netlist/rload.spice
@@ -11,18 +6,22 @@
 .include ../build/netlist/swdrv.spice
 .include ../build/netlist/cellsw.spice
 
+* SUPPLIES AND REFERENCE
 Vavdd avdd 0 {vdd}
 Vdvdd dvdd 0 {dvdd}
 * the 100 uA reference from a bench supply of its own
 Vrefsup refsup 0 {vdd}
 Iref refsup iref 100u
-* power-down released at 50 ns, through a logic output's resistance
+
+* INPUTS
+* PD released at 20 ns with the clock already running, through a logic output's resistance
 Vpd pds 0 PWL(0 {dvdd} 20n {dvdd} 20.1n 0)
 Rpd pds pd 1.5k
 * 200 MHz clock: rises at 2.5 ns + k*5 ns, falls at 5 ns + k*5 ns (cells switch on the falling edge)
 Vclk clks 0 PULSE(0 {dvdd} 2.5n 100p 100p 2.4n 5n)
 Rclk clks clk 200
-* code lines change 0.5 ns after CLK rises, as from ctrl; T[14]..T[3] toggle every clock
+* Code lines change 0.5 ns after CLK rises, as from ctrl. T[14]..T[3] toggle every clock, the
+* 95 MHz tone's worst case.
 Vtog togs 0 PULSE(0 {dvdd} 3n 100p 100p 4.9n 10n)
 Vtogb togbs 0 PULSE({dvdd} 0 3n 100p 100p 4.9n 10n)
 Vhi his 0 {dvdd}
@@ -47,8 +46,9 @@ RB2 los b2 1.5k
 RB1 his b1 1.5k
 RB0 los b0 1.5k
 
+* BIAS, CLOCK, DRIVERS AND CELLS
 Xbias avdd 0 dvdd 0 pd iref ref vbn vcas vlob bias
-* 0 V ammeter: the drivers' current into VLO
+* drivers' current into VLO
 Vilo vlo vlob 0
 Xclk avdd 0 dvdd 0 clk ck ckb clkdrv
 Xarr 0 vbn ref s14 s13 s12 s11 s10 s9 s8 s7 s6 s5 s4 s3 s2 s1 s0 sb3 sb2 sb1 sb0 csarray
@@ -91,14 +91,16 @@ Xcb1 0 vcas sb1 gpb1 gnb1 iop ion cellsw
 Xdb0 avdd 0 dvdd 0 vlo ck ckb b0 gpb0 gnb0 swdrv
 Xcb0 0 vcas sb0 gpb0 gnb0 iop ion cellsw
 
-* outputs: on-chip loads and the bench termination, 50 ohm and 2 pF per side to AVDD
+* OUTPUTS
+* on-chip loads and the bench termination, 50 ohm and 2 pF per side to AVDD
 Xload avdd iop ion rload
 Rtp iop avdd 50
 Rtn ion avdd 50
 Ctp iop avdd 2p
 Ctn ion avdd 2p
 
-* estimated wire loads, as in dac_core (the kit's cparasitic follows the cap corner)
+* WIRE LOADS
+* estimated as in dac_core (the kit's cparasitic follows the cap corner)
 XwCK ck 0 cparasitic c=40f
 XwCKB ckb 0 cparasitic c=40f
 XwVLO vlo 0 cparasitic c=50f
@@ -107,14 +109,15 @@ XwVCAS vcas 0 cparasitic c=50f
 XwREF ref 0 cparasitic c=20f
 
 .control
-* an operating point first: the transient's own one failed at ss_cold without it
+* An operating point first, because the transient's own one failed at ss_cold without it.
 op
 save v(vlo) v(avdd) i(vilo)
 tran 100p 0.45u
 let vlo_rel = v(vlo)
-* ripple: peak-to-peak over the last four clocks (two periods of the toggle pattern), from 0.43 us,
-* once VLO has settled (0.28-0.32 us after release with the loop's compensation); drift: the mean's
-* move over the window
+
+* Ripple is peak-to-peak over the last four clocks (two periods of the toggle pattern) from 0.43 us,
+* once VLO has settled (0.28-0.32 us after release with the loop's compensation). Drift is the
+* mean's move over the window.
 meas tran vlo_max max v(vlo) from=0.43u to=0.45u
 meas tran vlo_min min v(vlo) from=0.43u to=0.45u
 meas tran vlo_early avg v(vlo) from=0.35u to=0.37u
@@ -126,6 +129,8 @@ let vlo_ripple_mv = (vlo_max - vlo_min) * 1000
 let vlo_drift_mv = abs(vlo_late - vlo_early) * 1000
 let vlo_avdd_drop_v = avdd_mean - vlo_mean_v
 let vlo_iload_ua = iload_a * 1e6
+
+* settling: PD release to VLO within 20 mV of vlo_mean_v for good
 let tt = time
 let n = length(tt)
 let k = n - 1
@@ -136,6 +141,7 @@ while k > 0
   let k = k - 1
 end
 let vlo_settle_us = (tt[k] - 20e-9) * 1e6
+
 echo "vlo_ripple_mv = $&vlo_ripple_mv"
 echo "vlo_drift_mv = $&vlo_drift_mv"
 echo "vlo_mean_v = $&vlo_mean_v"

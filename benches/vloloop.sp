@@ -7,6 +7,8 @@ Vdvdd dvdd 0 {dvdd}
 Vrefsup refsup 0 {vdd}
 Iref refsup iref 100u
 Vpd pd 0 0
+
+* BIAS AND ARRAY
 * array drains at the switches' common-source level, so the units run saturated as in operation
 Vsw sw 0 1.8
 Xbias avdd 0 dvdd 0 pd iref ref vbn vcas vlo bias
@@ -16,11 +18,12 @@ XwVBN vbn 0 cparasitic c=80f
 XwVCAS vcas 0 cparasitic c=50f
 XwREF ref 0 cparasitic c=20f
 
-* DC sink on VLO: above the pull-up's current it holds the boost on
+* DC sink on VLO, which holds the boost on above the pull-up's current
 .param isink=0
 Isink vlo 0 {isink}
 
-* probe at MB's gate: gb is the sense mirror's side, gb_mb the boost's own gate
+* PROBE AT MB'S GATE
+* gb is the sense mirror's side, gb_mb the boost's own gate
 Vinj xbias.gb_mb xbias.gb dc 0 ac 0
 Iinj 0 xbias.gb dc 0 ac 0
 
@@ -33,7 +36,7 @@ foreach sink 90 100 110 120 135 150 200 300 400 500 650 800 900 1000 1100 1200 1
   reset
   op
 
-  * voltage injection, then current injection (Middlebrook)
+  * Middlebrook, voltage then current injection
   alter @vinj[acmag] = 1
   alter @iinj[acmag] = 0
   ac dec 20 1k 1g
@@ -51,7 +54,7 @@ foreach sink 90 100 110 120 135 150 200 300 400 500 650 800 900 1000 1100 1200 1
   let gain_db = 20*log10(tm[0])
   echo "loopgain_{$sink}ua_db = $&gain_db"
 
-  * crossings of unity from above; a loop gain that stays under one has none
+  * crossings of unity from above (none if the gain stays under one)
   let n = length(f)
   let k = 1
   let pm = 1000
@@ -85,7 +88,7 @@ foreach sink 90 100 110 120 135 150 200 300 400 500 650 800 900 1000 1100 1200 1
   destroy all
 end
 
-* the active range must hold several sink values, or the figure says nothing
+* The active range must hold several sink values, or the figure says nothing.
 echo "active_sinks = $&active"
 if active < 4
   echo "error: only $&active sink values hold the boost on"

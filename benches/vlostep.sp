@@ -7,6 +7,8 @@ Vdvdd dvdd 0 {dvdd}
 Vrefsup refsup 0 {vdd}
 Iref refsup iref 100u
 Vpd pd 0 0
+
+* BIAS AND ARRAY
 * array drains at the switches' common-source level, so the units run saturated as in operation
 Vsw sw 0 1.8
 Xbias avdd 0 dvdd 0 pd iref ref vbn vcas vlo bias
@@ -16,7 +18,8 @@ XwVBN vbn 0 cparasitic c=80f
 XwVCAS vcas 0 cparasitic c=50f
 XwREF ref 0 cparasitic c=20f
 
-* sink, then 10 uA more at 0.2 us with a 1 ns edge
+* SINK STEP
+* 10 uA more at 0.2 us, with a 1 ns edge
 .param isink=150u
 Isink vlo 0 PWL(0 {isink} 0.2u {isink} 0.201u {isink + 10u})
 
@@ -29,7 +32,7 @@ foreach sink 120 150 300 800
   op
   tran 0.5n 1.2u 0 2n
 
-  * VLO's drop is the step's DC answer; the ringing is what is left after 0.5 us
+  * The drop is the step's DC answer, and the ringing is what is left after 0.5 us.
   let vlo_v = v(vlo)
   meas tran v_before avg vlo_v from=0.1u to=0.2u
   meas tran v_end avg vlo_v from=1.0u to=1.2u

@@ -7,15 +7,17 @@
 Vclk clks 0 PULSE(0 {dvdd} 1n 100p 100p 2.4n 5n)
 Rclk clks clk 200
 
-* PD high until 100 ns in the wake-up run; Vsel = 0 makes the PD-low reference run
+* POWER-DOWN
+* PD high until 100 ns in the wake-up run, and low throughout with Vsel = 0 (the reference run)
 Vpdw pdw 0 PWL(0 {dvdd} 100n {dvdd} 100.1n 0)
 Vsel sel 0 1
 Bpd pds 0 V = V(pdw) * V(sel)
 Rpd pds pd 1.5k
 
-* toggling about mid-scale: 0x7F 0x80 0x81 0x80, a clock each, four times, launched 0.8 ns after
-* CLK's rising edge 240 (1.2 us) in the wake-up run and edge 30 (150 ns) in the reference. Each pwl()
-* ends on a flat segment because ngspice extrapolates the last one.
+* CODES
+* 0x7F 0x80 0x81 0x80, a clock each, four times, launched 0.8 ns after CLK's rising edge 240 (1.2 us)
+* in the wake-up run and edge 30 (150 ns) in the reference. Each pwl() ends on a flat segment
+* because ngspice extrapolates the last one.
 Bsh shift 0 V = V(sel) > 0.5 ? 1201.8n : 151.8n
 B7f is7f 0 V = pwl(time - V(shift), -1n, 0, 0, 0, 0.1n, 1, 5n, 1, 5.1n, 0, 20n, 0, 20.1n, 1, 25n, 1,
 + 25.1n, 0, 40n, 0, 40.1n, 1, 45n, 1, 45.1n, 0, 60n, 0, 60.1n, 1, 65n, 1, 65.1n, 0, 1u, 0)
@@ -53,19 +55,21 @@ Viop outp iop 0
 Vion outn ion 0
 Xload avdd outp outn rload
 
-* maximum step 100 ps: each output is read once a clock, 2.5 ns after the cells could switch
+* TRANSIENT
+* Maximum step 100 ps, as each output is read once a clock, 2.5 ns after the cells could switch.
 .param maxstep=100p
 .csparam maxstep={maxstep}
 .control
 set wr_singlescale
 set wr_vecnames
 save v(avdd) v(outp) v(outn) v(clk) v(xdut.vlo)
-* reltol 1e-3 and trtol 20: the figures are read once a clock from settled outputs. rshunt (1 Tohm
-* from every node, 3.6 pA at most) lets KLU solve the start at ss_cold, where a PSP internal node is
-* singular and ngspice fell back to a transient start
+
+* reltol 1e-3 and trtol 20, because the figures are read once a clock from settled outputs. rshunt
+* (1 Tohm from every node, 3.6 pA at most) lets KLU solve the start at ss_cold, where a PSP internal
+* node is singular and ngspice fell back to a transient start.
 option reltol=1e-3 trtol=20 rshunt=1e12
 
-* reference run, PD low throughout: the targets of both outputs and of VLO
+* reference run, targets of both outputs and VLO
 alter vsel dc = 0
 tran 20p 240n 0 $&maxstep
 wrdata wakeref.txt v(avdd)-v(outp) v(avdd)-v(outn) v(clk)
