@@ -1,12 +1,3 @@
-* dac_core: the analog core of monsteer (hand-written; instantiates the xschem leaf cells).
-* Ports: AVDD AVSS DVDD DVSS CLK PD IREF T[14:0] B[3:0] IOP ION
-*   T[14:0], B[3:0]: 1.2 V code lines from ctrl (thermometer and binary), latched by every swdrv
-*   on CLK's falling edge. IOP/ION sink the cell currents: I_OP - I_ON rises with the code.
-* Estimated wire loads (the kit's cparasitic, which follows the cap corner) stand on the long nets
-* outside the drawn array: clock spine CK/CKB, the drain routes from the array's edge to the cells, the
-* output bus IOP/ION and the bias lines.
-* DVSS is the logic ground: the DVDD inverters at the inputs of bias, clkdrv and every swdrv return
-* to it, so the logic domain's switching current stays out of the array's AVSS.
 .include ../build/netlist/bias.spice
 .include ../build/netlist/clkdrv.spice
 .include ../build/netlist/swdrv.spice
@@ -21,14 +12,17 @@
 + T[14] T[13] T[12] T[11] T[10] T[9] T[8] T[7] T[6] T[5] T[4] T[3] T[2] T[1] T[0]
 + B[3] B[2] B[1] B[0] IOP ION
 
-* bias: cascode mirror from IREF (100 uA), 125 uA into the array's 8 reference units; VCAS; VLO.
+* BIAS, CLOCK AND ARRAY
+* cascode mirror from IREF (100 uA), 125 uA into the array's 8 reference units
 Xbias AVDD AVSS DVDD DVSS PD IREF REF VBN VCAS VLO bias
-* one clock level shifter and buffer for all 19 latches
+* one clock driver for all 19 latches
 Xclk AVDD AVSS DVDD DVSS CLK CK CKB clkdrv
-* the unit-source array: 15 unary lines of 16 units, binary lines of 8/4/2/1 units, 8 reference units
+* 15 unary lines of 16 units, binary lines of 8/4/2/1 units, 8 reference units
 Xarr AVSS VBN REF S[14] S[13] S[12] S[11] S[10] S[9] S[8] S[7] S[6] S[5] S[4] S[3] S[2] S[1] S[0]
 + SB[3] SB[2] SB[1] SB[0] csarray
 
+* CELLS
+* Code lines are latched on CLK's falling edge, and I_OP - I_ON rises with the code.
 * 19 cells: a synchronized switch driver and a cascoded switch pair each. The binary cells' pairs
 * are scaled with their current (cellsw8 .. cellsw1), so every cell switches at the same instant.
 Xd14 AVDD AVSS DVDD DVSS VLO CK CKB T[14] GP14 GN14 swdrv
@@ -74,8 +68,8 @@ Xcb0 AVSS VCAS SB[0] GPB0 GNB0 IOP ION cellsw1
 * clock spine past 19 drivers, about 400 um of Metal2 at 0.08 fF/um plus vias: 40 fF
 XwCK CK AVSS cparasitic c=40f
 XwCKB CKB AVSS cparasitic c=40f
-* array drain lines: the drawn array holds them up to its bottom edge; what is left is the route from
-* the edge to each cell, up to about 120 um of Metal2 at 0.08 fF/um: 10 fF
+* Drain lines are drawn up to the array's bottom edge. What is left is the route from the edge to
+* each cell, up to about 120 um of Metal2 at 0.08 fF/um: 10 fF.
 XwS14 S[14] AVSS cparasitic c=10f
 XwS13 S[13] AVSS cparasitic c=10f
 XwS12 S[12] AVSS cparasitic c=10f
@@ -101,8 +95,10 @@ XwION ION AVSS cparasitic c=60f
 * bias lines across the cell row
 XwVCAS VCAS AVSS cparasitic c=50f
 XwVLO VLO AVSS cparasitic c=50f
-* VBN and REF inside the array are drawn; from bias to the array's edge, about 60 um: 5 fF each
+* VBN and REF are drawn inside the array, from bias to its edge about 60 um: 5 fF each
 XwVBN VBN AVSS cparasitic c=5f
 XwREF REF AVSS cparasitic c=5f
+* DVSS returns the DVDD inverters at the inputs of bias, clkdrv and every swdrv, which keeps the
+* logic's switching current out of the array's AVSS
 XwDVSS DVSS AVSS cparasitic c=20f
 .ends dac_core
