@@ -1,16 +1,3 @@
-# monsteer: build every netlist from source, run the main bench, run the tests and the sign-off.
-#   make            netlists (xschem, Yosys), stimuli, then the func bench at typical
-#   make test       measurement tests (pytest), then `signoff run` on every configuration in signoff/
-#   make layout     the drawn array, build/layout/csarray.mag, from layout/csarray.tcl
-#   make layout-png       doc/csarray.png, the picture of the drawn array
-#   make rnet             the array with its AVSS source-line resistance (build/layout/csarray_rnet.spice)
-#   make blocks     the driver and VLO block benches at every corner, at ss with AVDD 3.6 V and ff with 3.0 V
-#   make skew       the cells' switching skew bench at every corner (not run by CI)
-#   make sfdr95-corners   the stretch row's corner sweep (its figures are in doc/results.md; not run by CI)
-#   make step-check       sfdr23 at tt with a 10 ps maximum step, against the bench's 50 ps
-#   make vlostep          VLO's answer to a 10 uA sink step with the boost on, at every corner
-#   make crossings        the blocks' short benches, fullscale and func at the crossings of the ranges
-#   make plots            the curves in doc/ from the last `make test`
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT

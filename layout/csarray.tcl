@@ -1,7 +1,3 @@
-# Run from build/layout:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc ../../layout/csarray.tcl
-# Writes csarray.mag (flat) there.
-
 # GRID
 set cols 18                 ;# active places, dummy ring outside
 set rows 16
@@ -24,8 +20,8 @@ proc rect {layer x1 y1 x2 y2} {
 }
 
 # PLACEMENT
-# Quadrant offsets (i, j) count from the array centre; each place has three mirror images,
-# so every line that takes a place in the upper right quadrant gets all four.
+# Quadrant offsets (i, j) count from the array centre. Each place has three mirror images, so every
+# line that takes a place in the upper right quadrant gets all four.
 set centre {
     {0 0 REF REF REF REF}
     {0 1 REF REF REF REF}
@@ -46,9 +42,9 @@ for {set i 0} {$i < $cols / 2} {incr i} {
 }
 set places [lsort -real -index 0 $places]
 
-# The places farthest out stay dummies; the rest go to the unary lines in a snake over the
-# distance order, so that every line gets one place from each quarter of the distance range
-# and the same rank sum, which balances the quadratic part of a gradient.
+# The places farthest out stay dummies. The rest go to the unary lines in a snake over the distance
+# order, so every line gets one place from each quarter of the distance range and the same rank sum,
+# which balances the quadratic part of a gradient.
 set unary_places [lrange $places 0 59]
 set quadrant {}
 foreach place $centre {
@@ -120,8 +116,8 @@ proc yc {r} { global pitch_y; return [expr {$r * $pitch_y}] }
 proc slot_y {r s} { global slot_top slot_pitch; return [expr {[yc $r] + $slot_top - $s * $slot_pitch}] }
 
 # UNIT CELLS
-# One hv NMOS with its gate contact on top only, a substrate tap beside the source, the source
-# on Metal3 through Via2. The dummy also ties gate and drain to AVSS.
+# hv NMOS with the gate contact on top only, a substrate tap beside the source and the source on
+# Metal3 through Via2. The dummy also ties gate and drain to AVSS.
 proc draw_unit {name dummy} {
     global unit_w unit_l
     load $name
@@ -245,7 +241,8 @@ foreach d $trunks {
 save csarray_h
 
 # GEOMETRY FOR THE SOURCE-LINE NETWORK
-# layout/csarray_rnet.py reads the AVSS path from here (um); keep it in step with the drawing above.
+# layout/csarray_rnet.py rebuilds the AVSS path from these figures (um), so they must follow the
+# drawing above.
 set geom [open csarray.geom w]
 puts $geom "pitch_x $pitch_x"
 puts $geom "pitch_y $pitch_y"
@@ -265,7 +262,7 @@ for {set r -1} {$r <= $rows} {incr r} {
 close $geom
 
 # FLAT CELL
-# The configurations read one .mag, so the units are flattened into csarray.
+# flattened because the configurations read one .mag
 flatten csarray
 load csarray
 save csarray

@@ -1,5 +1,3 @@
-# ctrl: synthesis of rtl/ctrl.sv onto sg13g2_stdcell and its SPICE subcircuit.
-# Included from the top Makefile (which exports PDK_ROOT and sets PYTHON).
 PYTHON ?= python3
 CTRL_SRC := rtl/ctrl.sv scripts/ctrl_synth.tcl scripts/ctrl_spice.py
 

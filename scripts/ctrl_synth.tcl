@@ -1,6 +1,3 @@
-# Synthesise rtl/ctrl.sv onto sg13g2_stdcell (typical Liberty for mapping) with Yosys.
-# Run from the repository root:  CTRL_OUT=build/ctrl yosys -c scripts/ctrl_synth.tcl
-# Writes $CTRL_OUT/ctrl.json (read by scripts/ctrl_spice.py), ctrl.v and ctrl.stat.
 yosys -import
 
 if {![info exists ::env(PDK_ROOT)]} { error "PDK_ROOT is not set" }
@@ -9,24 +6,27 @@ set lib $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_t
 if {![file readable $lib]} { error "no Liberty file $lib" }
 file mkdir $out
 
-# The kit's cells are known as black boxes, so the delay cells that ctrl.sv names stay.
+# READ
+# The kit's cells are read as black boxes, so the delay cells that ctrl.sv names stay.
 read_liberty -lib $lib
 read_slang rtl/ctrl.sv
 hierarchy -check -top ctrl
 synth -top ctrl -flatten
-# Flip-flops with both outputs (dfrbp), so that bit 7, which resets to 1, is kept inverted in a
-# reset flip-flop and read from Q_N with no inverter after it. The _2 drive: the top nibble's
-# flip-flops fan out to several decoder gates; all eight are the same cell, so the binary bits
-# see the same t_cq.
+
+# MAP
+# dfrbp has both outputs, so bit 7, which resets to 1, is kept inverted in a reset flip-flop and
+# read from Q_N with no inverter after it. The _2 drive is for the top nibble's fan-out to the
+# decoder, and all eight flip-flops share the cell so the binary bits see the same t_cq.
 dfflibmap -liberty $lib -dont_use sg13g2_dfrbpq_1 -dont_use sg13g2_dfrbpq_2 -dont_use sg13g2_sdf*
 chtype -set sg13g2_dfrbp_2 t:sg13g2_dfrbp_1
-# The decoder, the matched delay and the output row are kit cells named in ctrl.sv; what is
-# left to map is the register's glue (bit 7 is kept inverted in a reset flip-flop).
+# only the register's glue is left, the rest being kit cells named in ctrl.sv
 abc -liberty $lib
-# A constant that survives becomes a tie cell, never a bare 0/1 net.
+# a surviving constant becomes a tie cell, never a bare 0/1 net
 hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO
 opt_clean -purge
 check -assert
+
+# WRITE
 tee -o $out/ctrl.stat stat -liberty $lib
 write_json $out/ctrl.json
 write_verilog -noattr $out/ctrl.v
