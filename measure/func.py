@@ -1,12 +1,9 @@
-"""The sampled function of the whole circuit: the output at each CLK rising edge against the code.
+"""Output sampled at each CLK rising edge, half a period after the cells switched, against the code.
 
-Waveform columns: time, vout (= V(OUTN) - V(OUTP), rising with code), vclk (the 1.2 V CLK).
-The codes file has one line per CLK rising edge, in order from the first rising edge in the
-record: the expected code (0..255) at that edge, or `-` for an edge not judged. vout is sampled
-at each rising edge (the crossing of CLK's mid level, interpolated), half a period after the
-cells switched on the falling edge. Endpoint line from the judged samples whose code is 0 and
-255 (their means where there are several):
-    LSB = (v255 - v0) / 255,   error_k = (v_k - v0) / LSB - code_k.
+Columns: time, vout = V(OUTN) - V(OUTP), vclk. The codes file holds the expected code at each
+rising edge from the first, or `-` for an edge not judged. The endpoint line runs through the
+judged samples at codes 0 and 255 (their means where there are several):
+    LSB = (v255 - v0) / 255,   error_k = (v_k - v0) / LSB - code_k
 """
 import numpy as np
 

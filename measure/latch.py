@@ -1,18 +1,12 @@
-"""Setup and hold of the switch drivers' latches, from the whole circuit's own timing.
+"""Setup and hold of the switch drivers' latches.
 
-Waveform columns: time, ck (the 3.3 V latch clock at the drivers), then one column per driver: the
-latch's data input (the level shifter's output, 0..AVDD). The latch is opaque while CK is high and
-transparent while CK is low (architecture, "Signal levels and clocking"), so a new code must reach the
-latch input while CK is high: after the latch has closed on CK's rise (hold) and before it opens on
-CK's fall (setup).
-
-For each data transition (crossing of the data column's mid level) after CK's first rising edge:
-    - if the last CK edge before it is a rise at t_r, with the next fall at t_f:
-          hold = t - t_r,   setup = t_f - t;
-    - if the last CK edge before it is a fall at t_f (the data came while the latch was open):
-          setup = t_f - t (negative: it arrived after the latch opened), hold = t - t_r of the rise
-          before that fall.
-latch_setup_ns and latch_hold_ns are the worst (least) over every transition of every driver.
+Columns: time, ck (the 3.3 V latch clock), then each driver's latch input (0..AVDD). The latch is
+opaque while CK is high, so a new code must arrive after CK's rise (hold) and before its fall
+(setup). For a data transition at t after CK's first rise:
+    last CK edge a rise at t_r, next fall at t_f:   hold = t - t_r,   setup = t_f - t
+    last CK edge a fall at t_f (latch open):        setup = t_f - t (negative),
+                                                    hold = t - t_r of the rise before it
+The figures are the least over every transition of every driver.
 """
 import numpy as np
 

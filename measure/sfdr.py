@@ -1,31 +1,22 @@
 """SFDR and SNDR of a coherent tone from the continuous output.
 
-Waveform columns: time, vout. The output is resampled by linear interpolation at `os` points a
-sample (at least 16), uniformly over the n samples that start at t0: the points
-t0 + j / (os fs), j = 0 .. n os - 1, so glitches and settling between the clock edges count.
-The record must cover [t0, t0 + n / fs]. The resampled record is transformed (n os points, no
-window: the tone is coherent), and bin b is the frequency b fs / n.
+Columns: time, vout. The output is resampled linearly at os points a sample (at least 16) from t0,
+t0 + j / (os fs) for j = 0 .. n os - 1, so glitches and settling count. The transform has no window
+because the tone is coherent, and bin b is at b fs / n. Bins 1 .. n/2 are counted, so DC and the
+content above fs/2 are not, while aliases of the code errors are.
+    k = fin n / fs, an integer with 1 <= k < n/2
+    sfdr_dbc = fundamental power over the largest other bin
+    sndr_db  = fundamental power over the sum of all other bins
 
-Bins counted: 1 .. n/2, that is from the first bin above DC up to fs/2. The DC bin is excluded.
-Content above fs/2 (the hold's images, harmonics that lie above fs/2 in the continuous output) is
-outside the band and not counted; sampled-data aliases of the code errors lie inside it and are.
-    fundamental: bin k = fin n / fs, which must be an integer (coherent) with 1 <= k < n/2;
-    sfdr_dbc = fundamental power over the largest other bin in 1 .. n/2;
-    sndr_db  = fundamental power over the sum of all other bins in 1 .. n/2.
+k must share no factor with n. Otherwise a harmonic folds onto the fundamental and hides in it
+(k = 16 of 128: the 9th harmonic, bin 144, folds to bin 16).
 
-k must share no factor with n. Otherwise the record repeats every n / gcd(k, n) samples, the
-code errors fall on a few bins only, and a harmonic folds onto the fundamental itself (k = 16 of
-128: the 9th harmonic, bin 144, folds to bin 16), where it would hide in the fundamental's power.
-With k and n coprime, harmonic h folds onto bin k only for h = 1 (mod n).
-
-Beside them, for a record made from known codes:
-    sfdr_ideal_dbc: the same figure of the ideal codes held for one sample each, so a vector whose
-        own quantisation sets the SFDR shows as such;
-    dist_dbc: the DAC's own distortion, the fundamental over the largest harmonic (h = 2 .. 10,
-        folded into 1 .. n/2) of the output less the ideal held codes. The ideal is scaled and
-        delayed to the output by the fundamental's complex ratio, so the cells' switching delay is
-        not counted as distortion; a delay outside -0.25 .. 0.75 of a sample (an inverted or
-        misaligned output) is refused.
+For a record made from known codes:
+    sfdr_ideal_dbc = the same figure of the ideal codes, each held for a sample
+    dist_dbc = fundamental over the largest harmonic (h = 2 .. 10, folded) of the output less the
+               ideal held codes, scaled and delayed by the fundamental's complex ratio so the
+               switching delay is not counted. A delay outside -0.25 .. 0.75 of a sample (an
+               inverted or misaligned output) is refused.
 """
 import math
 

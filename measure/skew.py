@@ -1,20 +1,15 @@
-"""Switching instant of DAC cells on delivered charge, and each binary cell's skew against a unary cell.
+"""Switching instant of a cell on delivered charge.
 
-Two records of the same run, one with the monitored cells' sources on and one with them off. Columns
-by name: the scale, v(clk), i_unary and one or more of i_w8, i_w4, i_w2, i_w1, each the differential
-current I_OP - I_ON of one cell (A). The sources-off record holds the switches' C_GD feed-through and
-every other disturbance that does not come from the cell's current, so it is subtracted first.
-
-At each fall of CLK the cell's step runs from i0, the mean over [t_f - pre, t_f + lead], to i1, the
-mean over the last `tail` of the window [t_f - pre, t_f + span]. Its switching instant is the time at
-which an ideal step from i0 to i1 would deliver the same charge over the window as the cell did:
+Columns by name: v(clk), i_unary and some of i_w8 .. i_w1, each a cell's I_OP - I_ON (A). The record
+with the monitored sources off holds the C_GD feed-through and is subtracted first. At each CLK fall
+the step runs from i0, the mean over [t_f - pre, t_f + lead], to i1, the mean over the last tail of
+[t_f - pre, t_f + span]. The ideal step that delivers the same charge switches at
 
     t_sw = t_f + span - integral(i - i0) / (i1 - i0)
 
-For a clean edge this is its 50 % point; unlike the 50 % crossing of the current, it does not move
-with a spike whose charge comes back within the window. The skew of a binary cell is its t_sw less
-the unary cell's at the same edge; its figure is the edge with the larger magnitude, sign kept
-(positive: the binary cell delivers later).
+This is the 50 % point of a clean edge, and unlike the 50 % crossing it does not move with a spike
+whose charge returns within the window. A binary cell's skew is its t_sw less the unary cell's, and
+its figure is the edge of larger magnitude, sign kept (positive: the binary cell is later).
 """
 import numpy as np
 
@@ -24,7 +19,7 @@ from . import wave
 UNARY = "i_unary"
 WEIGHTS = {"i_w8": 8, "i_w4": 4, "i_w2": 2, "i_w1": 1}
 UNITS_UNARY = 16
-STEP_TOLERANCE = 0.25        # a cell's step may differ from its weight's share of the unary step by this
+STEP_TOLERANCE = 0.25        # allowed error of a step against its weight's share
 PRE = 0.4e-9
 LEAD = 0.1e-9
 SPAN = 2.4e-9

@@ -1,14 +1,11 @@
 """Static linearity of the 256 codes.
 
-Columns: code, i_op, i_on (A), from a DC sweep; or, from a transient staircase, time, i_op, i_on
-with a codes file that gives, one line per code, the time at which it is read and the code (lines
-starting with # are comments); each of 0..255 must be read exactly once. The output
-y = i_op - i_on rises with code (architecture, "Output sign and scale (R3)"). Endpoint line through y(0) and y(255):
+Columns: code, i_op, i_on (A) from a DC sweep, or time, i_op, i_on from a staircase with a codes
+file of 'time code' lines that reads each code once. y = i_op - i_on rises with the code (R3).
     LSB = (y255 - y0) / 255
     INL_k = (y_k - y0) / LSB - k
     DNL_k = (y_k - y_(k-1)) / LSB - 1
-Full scale: at code 255 i_op = 255 I_u and i_on = 0, at code 0 the reverse, so
-(y255 - y0) / 2 = 255 I_u = I_FS.
+    I_FS = (y255 - y0) / 2 = 255 I_u
 """
 import numpy as np
 

@@ -1,25 +1,19 @@
-"""Wake-up time from power-down release to within 0.5 LSB of the mid-scale output.
+"""Wake-up time from power-down release to within 0.5 LSB of mid-scale (R4).
 
-Both files have columns time, va (= V(AVDD) - V(OUTP)), vb (= V(AVDD) - V(OUTN)), vclk. The
-reference file is a run at the same corner with PD low throughout and code 0x80. Following the
-architecture ("Wake-up (R4)"), each output is sampled once a clock, at CLK's rising edges, so that a
-ripple at the clock rate does not count as an error:
-    target per side = mean of the reference's last 20 samples;
-    one LSB per side = target / units: 128 for va (IOP sinks 128 units at 0x80), 127 for vb;
-    t_wake = time of the first sample from which on every sample of the wake run is within
-             +-0.5 LSB of the target on both sides, minus the release time T (an upper bound: the
-             output was still outside at the sample before it). If the last sample is outside,
-             t_wake = the run's end minus T, so an output that never settles fails a limit
-             instead of reading as zero.
-    final_err_lsb = worst of |mean of the wake run's last 20 samples - target| / LSB.
+Columns: time, va = V(AVDD) - V(OUTP), vb = V(AVDD) - V(OUTN), vclk. The reference run has PD low
+throughout at code 0x80. Each output is sampled at CLK's rising edges, so a ripple at the clock rate
+is not an error.
+    target = mean of the reference's last 20 samples, per side
+    LSB = target / 128 for va (IOP sinks 128 units at 0x80), target / 127 for vb
+    t_wake = first sample from which every sample is within 0.5 LSB on both sides, less the release
+             time. If the last sample is outside, the run's end is taken, so an output that never
+             settles fails its limit instead of reading as zero.
+    final_err_lsb = worst |mean of the last 20 samples - target| / LSB
 
-Toggling after the wake-up: with `toggle` (wake run) and `toggle_ref` (reference run) the codes move
-about mid-scale from the CLK rising edge just after each time, in the same sequence in both runs.
-The wake-up figures then use only the samples up to and including that edge (the reference's last 20
-of them set the targets), and the n_toggle samples after it are compared one to one:
-    toggle_err_lsb = worst |wake sample - reference sample| / LSB over both sides.
-A reference whose toggled samples span less than one LSB on either side shows no toggling, and is
-refused.
+With toggle and toggle_ref the codes move about mid-scale from the next CLK rising edge in both runs.
+The figures above then use the samples up to that edge, and the n_toggle samples after it give
+    toggle_err_lsb = worst |wake sample - reference sample| / LSB
+A reference whose toggled samples span less than one LSB shows no toggling and is refused.
 """
 import numpy as np
 

@@ -1,10 +1,3 @@
-"""Reading ngspice `wrdata` files (`set wr_singlescale`, `set wr_vecnames`).
-
-The file is a header line of vector names, then rows of numbers; the first column is the scale
-(time, or the swept value). read() refuses a missing or empty file, a header with numbers in it,
-no rows, a non-numeric or short row, NaN or infinity, a scale that does not rise strictly, and
-fewer columns than the caller needs.
-"""
 import math
 
 import numpy as np
@@ -22,10 +15,7 @@ def text_lines(path, what):
 
 
 def read(path, ncols, what="waveform"):
-    """Return (names, data): the header's names and an array of shape (rows, columns).
-
-    ncols is the least number of columns (scale included) that the caller needs.
-    """
+    """(names, data) of an ngspice wrdata file (wr_singlescale, wr_vecnames), at least ncols wide."""
     lines = [ln for ln in text_lines(path, f"{what} file") if ln.strip()]
     if not lines:
         raise MeasureError(f"{what} file {path} is empty")
@@ -70,11 +60,7 @@ def crossings(t, v, level):
 
 
 def rising_edges(t, v, what="clock"):
-    """Times at which v rises through its mid level (linear interpolation between points).
-
-    The mid level is halfway between the record's lowest and highest value; a record whose
-    swing is under 0.3 V has no clock in it and is refused.
-    """
+    """Times at which v rises through the middle of its range, refused under a 0.3 V swing."""
     lo, hi = float(np.min(v)), float(np.max(v))
     if hi - lo < 0.3:
         raise MeasureError(f"{what} swings only {hi - lo:.3g} V: no clock in the record")
