@@ -70,7 +70,9 @@ of 10 fixed-seed samples a corner.
 | stretch: SFDR at 95.3125 MHz | ≥ 45 dBc | 58.54 dBc; ideal vector 58.90, own distortion 68.7 dBc (78.6 at a 10 ps step) | tt | schematic + array |
 | stretch: SNDR near Nyquist | ≥ 47 dB | not built (the model comes later) | | model |
 | model against transistors, SFDR at 23.4 MHz | ≤ 3 dB | not built (the model comes later) | | model |
-| logic bench, reset test, flow DRC and slack | 0 / 0 / 0 / ≥ 0 ns | not built (the logic's benches and flow come later) | | |
+| logic bench: every code and a seeded random sequence, RTL and gate level (logic_bench) | 0 failures | 0 | | Icarus, RTL and Yosys netlist |
+| reset test: unknown outputs after reset, RTL and gate level (logic_reset) | 0 | 0 | | Icarus, RTL and Yosys netlist |
+| flow DRC and slack at slow and fast corners | 0 / ≥ 0 ns | not built (the logic's flow comes later) | | |
 
 | row (the project's own) | limit | result | worst at | from |
 |---|---|---|---|---|
@@ -87,8 +89,7 @@ VBN (full scale 3.00–3.09 mA), the pull-up's power-down switch left out of bia
 at ff_hot) and one unit's drain on its neighbour's line (LVS: W = 60 and 68 um against 64). After the
 wake-up, codes toggled about mid-scale match the reference run to 7e-7 LSB.
 
-Only `SIGNOFF PASS` is signed off. Until the model, the logic's benches and flow, the logic's planted
-fault and the datasheet exist, the verdict of `signoff/monsteer.toml` is `SIGNOFF OPEN`: everything
+Only `SIGNOFF PASS` is signed off. Until the model, the logic's flow and the datasheet exist, the verdict of `signoff/monsteer.toml` is `SIGNOFF OPEN`: everything
 that failed stands in `signoff/pending`, which CI prints, with its reason and best figure.
 
 ![func at tt](doc/func_tt.png)
@@ -129,6 +130,7 @@ Tools it needs, all found on PATH:
   `signoff/monsteer.limits.toml`. Its last line is the verdict; only `SIGNOFF PASS` is signed off.
 - ngspice 45 (with KLU and OSDI), xschem 3.4, Yosys (with read_slang built in), Magic 8.3 (the array's
   layout), and Netgen and KLayout (signoff's LVS and DRC), GNU make, bash.
+- Icarus Verilog 13 (`iverilog -g2012`) and tclsh for the logic's testbenches.
 - Python 3 with numpy and pytest (`make test` installs them from PyPI).
 - The IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`): its ngspice models, xschem symbols and
   sg13g2_stdcell.
@@ -151,6 +153,7 @@ else running), close to CPU minutes. The whole `.ci/run` took 1,735 s and 168 CP
 | pdcurrent | monsteer, 2 us at 85 C, 5 ns step | 0.7 | 0.8 | 0.7 | 1 a corner | 2.3 | 47 s against 103 s (×0.46) |
 | vloloop | bias + array, 17 sinks, AC | 0.8 | 1.2 | 1.2 | 1 a corner | 3.2 | new |
 | faults | fullscale and pdcurrent at every corner, patched | | | | 6 | 3.3 | new |
+| logic | Icarus, ctrl and the model, RTL and gate level | under 0.1 (no corners) | | | 1, and once for the ctrl fault | under 0.1 | new |
 | csarray.toml | DRC, LVS, extraction, 30 array runs, the LVS fault | | | | 1 | about 1.5 | new |
 
 The whole CI is 168 CPU-minutes against the 160 aimed at, so it stands in signoff/pending (ci_cpu).
