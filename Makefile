@@ -1,6 +1,8 @@
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
+FLOW_HOME ?= /opt/orfs/flow
+export FLOW_HOME
 export PDK := ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES := bias clkdrv swdrv cellsw cellsw8 cellsw4 cellsw2 cellsw1 csarray rload
@@ -9,7 +11,7 @@ STIMULI := benches/stim/func.inc benches/stim/func_codes.txt benches/stim/sfdr23
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup netlists stimuli layout layout-png rnet test pytest signoff blocks skew sfdr95-corners step-check vlostep crossings plots clean
+.PHONY: all setup netlists stimuli layout layout-png rnet test pytest signoff flow blocks skew sfdr95-corners step-check vlostep crossings plots clean
 all: setup netlists stimuli
 	signoff sim signoff/monsteer.toml func --corner tt
 
@@ -71,6 +73,10 @@ pytest:
 
 signoff: netlists stimuli layout
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+
+# the logic through OpenROAD-flow-scripts, alone; its run folder is build/flow
+flow: build/ctrl/ctrl.json
+	SIGNOFF_DIR=build/flow tclsh flow/flow.tcl
 
 blocks: netlists
 	signoff sim signoff/monsteer.toml drv vlo --corner tt,ss_cold,ff_hot

@@ -1,0 +1,25 @@
+current_design ctrl
+
+# CLOCK
+create_clock -name CLK -period 5.0 [get_ports CLK]
+set_clock_transition 0.1 [get_clocks CLK]
+
+# INPUTS
+# D and RST_N change half a period after CLK's rising edge at the pin.
+set inputs [get_ports {D[*] RST_N}]
+set_input_delay 2.5 -clock CLK $inputs
+set_driving_cell -lib_cell sg13g2_buf_4 -pin X $inputs
+
+# OUTPUTS
+# Every driver's latch takes T/B while CLK is low and holds them while it is high. With the latch's
+# own setup and hold, the level shifter and the clock driver folded in, a line must settle between
+# 0.7 and 1.8 ns after CLK's rise at this block's pin. The limits are written against the next and
+# the same rising edge, so the late one is a 3.2 ns output delay and the early one -0.7 ns.
+set outputs [get_ports {T[*] B[*]}]
+set_output_delay -max 3.2 -clock CLK $outputs
+set_output_delay -min -0.7 -clock CLK $outputs
+set_load 0.02 $outputs
+
+# DERATE
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
