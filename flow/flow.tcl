@@ -44,6 +44,9 @@ if {[catch {exec make -f $makefile DESIGN_CONFIG=$root/flow/config.mk WORK_HOME=
     fail "ORFS stopped (see $log)"
 }
 cd $root
+# A dont_touch cell left out of global_connect has no supply in the netlist (ODB-0383).
+if {[regexp {ODB-0383[^\n]*} [slurp $log] warning]} { fail "$warning" }
+
 set tail ihp-sg13g2/ctrl/base
 set logs $work/logs/$tail
 set reports $work/reports/$tail
