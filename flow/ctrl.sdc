@@ -12,13 +12,16 @@ set_driving_cell -lib_cell sg13g2_buf_4 -pin X $inputs
 
 # OUTPUTS
 # Every driver's latch takes T/B while CLK is low and holds them while it is high. With the latch's
-# own setup and hold, the level shifter and the clock driver folded in, a line must settle between
-# 0.7 and 1.8 ns after CLK's rise at this block's pin. The limits are written against the next and
-# the same rising edge, so the late one is a 3.2 ns output delay and the early one -0.7 ns.
+# own setup and hold, the level shifter, the clock driver and the project's 0.5 ns setup and 0.2 ns
+# hold margins folded in, a line must settle no earlier than 0.7 ns (set at ff_hot) and no later
+# than 1.8 ns (set at ss_cold) after CLK's rise at this block's pin. Both limits are held at both
+# corners. The early one is written against the same rising edge (-0.7 ns) and the late one
+# against the next (3.2 ns).
+# The load is the 15 fF wire of the whole-circuit benches and about 10 fF of driver input.
 set outputs [get_ports {T[*] B[*]}]
 set_output_delay -max 3.2 -clock CLK $outputs
 set_output_delay -min -0.7 -clock CLK $outputs
-set_load 0.02 $outputs
+set_load 0.025 $outputs
 
 # DERATE
 set_timing_derate -early 0.95
