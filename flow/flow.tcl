@@ -62,7 +62,9 @@ proc metric {path key} {
     return $value
 }
 
-# The router's count after its last iteration; its report lists each violation.
+# The router's count after its last iteration; its report lists each violation. The kit's KLayout
+# deck (make drc) is not run, because on a block this small without metal fill it flags only the
+# density rules, which the chip's fill settles.
 set violations [metric $logs/5_2_route.json detailedroute__route__drc_errors]
 if {![file exists $reports/5_route_drc.rpt]} { fail "missing $reports/5_route_drc.rpt" }
 set listed [regexp -all -line {^\s*violation type:} [slurp $reports/5_route_drc.rpt]]
