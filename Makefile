@@ -11,7 +11,7 @@ STIMULI := benches/stim/func.inc benches/stim/func_codes.txt benches/stim/sfdr23
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup netlists stimuli layout layout-png rnet test pytest signoff flow blocks skew sfdr95-corners step-check vlostep crossings plots clean
+.PHONY: all setup netlists stimuli layout layout-png rnet test pytest signoff flow blocks skew sfdr95-corners step-check vlostep window crossings plots clean
 all: setup netlists stimuli
 	signoff sim signoff/monsteer.toml func --corner tt
 
@@ -97,6 +97,11 @@ crossings: netlists stimuli layout
 
 step-check: netlists stimuli
 	signoff sim signoff/monsteer.toml sfdr23 --corner tt --at maxstep=1e-11
+
+# the latch window at ctrl's pins at the two crossings that bound it for the flow's corners
+window: netlists stimuli layout
+	signoff sim signoff/monsteer.toml window --corner ff_hot --at temp=-40 --at vdd=3.0 --out build/signoff/window-fast
+	signoff sim signoff/monsteer.toml window --corner ss_cold --at temp=85 --at vdd=3.6 --out build/signoff/window-slow
 
 vlostep: netlists
 	signoff sim signoff/monsteer.toml vlostep --corner tt,ss_cold,ff_hot

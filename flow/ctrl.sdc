@@ -11,16 +11,17 @@ set_input_delay 2.5 -clock CLK $inputs
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X $inputs
 
 # OUTPUTS
-# Every driver's latch takes T/B while CLK is low and holds them while it is high. With the latch's
-# own setup and hold, the level shifter, the clock driver and the project's 0.5 ns setup and 0.2 ns
-# hold margins folded in, a line must settle no earlier than 0.7 ns (set at ff_hot) and no later
-# than 1.8 ns (set at ss_cold) after CLK's rise at this block's pin. Both limits are held at both
-# corners. The early one is written against the same rising edge (-0.7 ns) and the late one
-# against the next (3.2 ns).
+# Every driver's latch takes T/B while CK is low and holds them while it is high. The window at this
+# block's pins comes from whole-circuit runs (func with the pins probed) at the crossings that bound
+# it for each Liberty corner: a line must arrive no earlier than 0.65 ns after CLK's rise for the
+# latch's 0.2 ns hold margin (ff, -40 C, DVDD 1.32 V against the slowest clock driver at AVDD 3.0 V)
+# and no later than 2.13 ns for its 0.5 ns setup margin (ss, 85 C, DVDD 1.08 V against the fastest
+# clock driver at AVDD 3.6 V). The early bound is written against the same rising edge (-0.65 ns)
+# and the late one against the next (2.87 ns).
 # The load is the 15 fF wire of the whole-circuit benches and about 10 fF of driver input.
 set outputs [get_ports {T[*] B[*]}]
-set_output_delay -max 3.2 -clock CLK $outputs
-set_output_delay -min -0.7 -clock CLK $outputs
+set_output_delay -max 2.87 -clock CLK $outputs
+set_output_delay -min -0.65 -clock CLK $outputs
 set_load 0.025 $outputs
 
 # DERATE

@@ -12,6 +12,8 @@ exits non-zero (1 for a refused input, 2 for bad arguments).
     wakeup FILE --ref REFFILE --release T [--toggle T1 --toggle-ref T2]
                                                   t_wake_us, final_err_lsb (toggle_err_lsb)
     latch  FILE                                   latch_setup_ns, latch_hold_ns
+    window FILE                                   window_early_ns, window_late_ns, line_first_ns,
+                                                  line_last_ns
     skew   FILE --off OFFFILE                     skew_w8_ps .. skew_w1_ps, skew_ps, tsw_unary_ns
 """
 import argparse
@@ -37,6 +39,8 @@ def parser():
     s.add_argument("file")
     s.add_argument("--codes", required=True)
     s = sub.add_parser("latch", help="setup and hold margins at the switch drivers' latches")
+    s.add_argument("file")
+    s = sub.add_parser("window", help="the latches' window at ctrl's pins")
     s.add_argument("file")
     s = sub.add_parser("skew", help="binary cells' switching skew against a unary cell")
     s.add_argument("file")
@@ -68,6 +72,8 @@ def main(argv=None):
             r = func.run(a.file, a.codes)
         elif a.kind == "latch":
             r = latch.run(a.file)
+        elif a.kind == "window":
+            r = latch.run_window(a.file)
         elif a.kind == "skew":
             r = skew.run(a.file, a.off)
         elif a.kind == "sfdr":

@@ -49,3 +49,65 @@ def run(path):
     names, data = wave.read(path, 3, "latch timing")
     setup, hold = margins(data[:, 0], data[:, 1], data[:, 2:])
     return {"latch_setup_ns": setup * 1e9, "latch_hold_ns": hold * 1e9}
+
+
+def window(t, clk, ck, pins, latched, hold=0.2e-9, setup=0.5e-9):
+    """The latches' window as seen at ctrl's pins, after CLK's rise, in seconds.
+
+    clk is ctrl's clock, ck the latch clock (CK's sense), pins the T/B lines at ctrl's outputs and
+    latched the same lines at the latches' inputs, column for column. A line's pin-to-latch delay
+    is taken from its last pin crossing before each crossing at the latch. Returns (early, late,
+    first, last): the earliest pin arrival that keeps the hold margin, the latest that keeps the
+    setup margin, and the earliest and latest arrivals seen.
+    """
+    clock_rises = wave.rising_edges(t, clk, "CLK")
+    lo, hi = float(np.min(ck)), float(np.max(ck))
+    if hi - lo < 1.0:
+        raise MeasureError(f"CK swings only {hi - lo:.3g} V: no latch clock in the record")
+    edges, rising = wave.crossings(t, ck, 0.5 * (lo + hi))
+    if not np.any(rising):
+        raise MeasureError("CK never rises in the record")
+    first_rise = edges[np.argmax(rising)]
+    pin_level = 0.5 * (float(np.min(clk)) + float(np.max(clk)))
+    early, late, arrivals = [], [], []
+    for j in range(pins.shape[1]):
+        d = latched[:, j]
+        dlo, dhi = float(np.min(d)), float(np.max(d))
+        if dhi - dlo < 1.0:
+            continue
+        pin_times, _ = wave.crossings(t, pins[:, j], pin_level)
+        times, _ = wave.crossings(t, d, 0.5 * (dlo + dhi))
+        for tx in times[times > first_rise]:
+            before = pin_times[pin_times < tx]
+            if len(before) == 0:
+                raise MeasureError(f"line {j}: the latch input moved at {tx:.4g} s with no pin edge before it")
+            tp = before[-1]
+            clock = clock_rises[clock_rises < tp]
+            if len(clock) == 0:
+                raise MeasureError(f"line {j}: a pin edge at {tp:.4g} s comes before CLK's first rise")
+            k = np.searchsorted(edges, tx) - 1
+            if k < 1 or k + 1 >= len(edges):
+                raise MeasureError(f"line {j}: a transition at {tx:.4g} s lacks a CK edge on one side")
+            rise, fall = (edges[k], edges[k + 1]) if rising[k] else (edges[k - 1], edges[k])
+            delay = tx - tp
+            early.append(rise + hold - delay - clock[-1])
+            late.append(fall - setup - delay - clock[-1])
+            arrivals.append(tp - clock[-1])
+    if not arrivals:
+        raise MeasureError("no line switched at the latches after CK's first rise: nothing to time")
+    return max(early), min(late), min(arrivals), max(arrivals)
+
+
+def run_window(path, lines=19):
+    """window_early_ns, window_late_ns, line_first_ns, line_last_ns from a window bench record.
+
+    Columns: time, CLK, CK (CK's sense), the lines at ctrl's pins, then the same lines at the
+    latches' inputs.
+    """
+    names, data = wave.read(path, 3 + 2 * lines, "latch window")
+    if len(names) != 3 + 2 * lines:
+        raise MeasureError(f"latch window file {path} has {len(names)} columns, expects {3 + 2 * lines}")
+    early, late, first, last = window(data[:, 0], data[:, 1], data[:, 2], data[:, 3:3 + lines],
+                                      data[:, 3 + lines:])
+    return {"window_early_ns": early * 1e9, "window_late_ns": late * 1e9,
+            "line_first_ns": first * 1e9, "line_last_ns": last * 1e9}

@@ -61,7 +61,8 @@ endmodule
 
 // THERMOMETER DECODER
 // t[k] = x > k, each line a NAND of its minimal cover's terms. No level-1 gate is shared, so each
-// drives one input, and a line with a single term takes it on both inputs of its nand2.
+// drives one input, and a line with a single term takes it on both inputs of its nand2 (t14 on an
+// inverter).
 module ctrl_dec (
   input  logic [3:0]  x,
   output logic [14:0] t
@@ -140,14 +141,17 @@ module ctrl_dec (
   (* keep *) sg13g2_nand3_1 u13a (.A(x[3]), .B(x[2]), .C(x[1]), .Y(a13));
   (* keep *) sg13g2_nand2_1 u13 (.A(a13), .B(a13), .Y(t[13]));
   // t14 = x3 x2 x1 x0
+  // The nand4 was the slowest first level, 60 ps behind every other line at the slow corner, so
+  // its second level is an inverter, which loads it with one input instead of two.
   logic a14;
   (* keep *) sg13g2_nand4_1 u14a (.A(x[3]), .B(x[2]), .C(x[1]), .D(x[0]), .Y(a14));
-  (* keep *) sg13g2_nand2_1 u14 (.A(a14), .B(a14), .Y(t[14]));
+  (* keep *) sg13g2_inv_1   u14 (.A(a14), .Y(t[14]));
 endmodule
 
 // LAUNCH DELAY
-// sd3 and sd1 centre the lines in the latches' window (0.7 ns after CLK at ff_hot, 1.8 ns at
-// ss_cold). With sd2 in place of sd1 the slowest line came at 1.82 ns at ss_cold.
+// sd3, sd1 and a buf_1 centre the lines in the latches' window at ctrl's pins (0.65 to 2.13 ns
+// after CLK, flow/ctrl.sdc). With sd2 in place of sd1 the slowest line came at 1.82 ns at ss_cold,
+// and with a buf_2 in place of the buf_1 the fastest line came 7 ps early in the flow's fast corner.
 module ctrl_launch (
   input  logic a,
   output logic y
@@ -155,7 +159,7 @@ module ctrl_launch (
   logic m1, m2;
   (* keep *) sg13g2_dlygate4sd3_1 u_dly1 (.A(a),  .X(m1));
   (* keep *) sg13g2_dlygate4sd1_1 u_dly2 (.A(m1), .X(m2));
-  (* keep *) sg13g2_buf_2         u_buf  (.A(m2), .X(y));
+  (* keep *) sg13g2_buf_1         u_buf  (.A(m2), .X(y));
 endmodule
 
 // OUTPUT ROW BUFFER

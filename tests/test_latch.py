@@ -68,3 +68,49 @@ def test_garbled_file_fails(tmp_path):
     p.write_text("time ck ls0\n0 0 0\n1e-9 x 0\n")
     with pytest.raises(MeasureError):
         latch.run(str(p))
+
+
+# WINDOW AT CTRL'S PINS
+def window_record(wrdata, delays, pin_at=1.0e-9, lines=2):
+    """CLK rises at 0.5 ns + k*T (1.2 V), CK 0.5 ns later (3.3 V); line j reaches ctrl's pin
+    pin_at after CLK's rise at 5.5 and 10.5 ns and the latch delays[j] later."""
+    t = np.arange(0, 30e-9, 1e-12)
+    clk = np.where(np.mod(t - 0.5e-9, T) < T / 2, 1.2, 0.0)
+    cols = [clk, clock(t)]
+    pins, latched = [], []
+    for j in range(lines):
+        edges = [5.5e-9 + pin_at, 10.5e-9 + pin_at]
+        pin = np.zeros_like(t)
+        lat = np.zeros_like(t)
+        for e in edges:
+            pin = np.where(t >= e, 1.2 - pin, pin)
+            lat = np.where(t >= e + delays[j], 3.3 - lat, lat)
+        pins.append(pin)
+        latched.append(lat)
+    names = ["time", "clk", "ck"] + [f"p{j}" for j in range(lines)] + [f"l{j}" for j in range(lines)]
+    return wrdata("window.txt", names, [t] + cols + pins + latched)
+
+
+def test_window_known_answer(wrdata):
+    # CK rises 0.5 ns and falls 3.0 ns after CLK; 0.2 ns pin-to-latch delay:
+    # early 0.5 + 0.2 - 0.2 = 0.5 ns, late 3.0 - 0.5 - 0.2 = 2.3 ns
+    r = latch.run_window(window_record(wrdata, [0.2e-9, 0.2e-9]), lines=2)
+    assert r["window_early_ns"] == pytest.approx(0.5, abs=3e-3)
+    assert r["window_late_ns"] == pytest.approx(2.3, abs=3e-3)
+    assert r["line_first_ns"] == pytest.approx(1.0, abs=3e-3)
+    assert r["line_last_ns"] == pytest.approx(1.0, abs=3e-3)
+
+
+def test_window_worst_line_in_both_orders(wrdata):
+    # the slower line (0.4 ns) sets the late bound, the faster (0.1 ns) the early one
+    for delays in ([0.1e-9, 0.4e-9], [0.4e-9, 0.1e-9]):
+        r = latch.run_window(window_record(wrdata, delays), lines=2)
+        assert r["window_early_ns"] == pytest.approx(0.6, abs=3e-3)
+        assert r["window_late_ns"] == pytest.approx(2.1, abs=3e-3)
+
+
+def test_window_wrong_width_and_missing(wrdata, tmp_path):
+    with pytest.raises(MeasureError):
+        latch.run_window(window_record(wrdata, [0.2e-9, 0.2e-9]), lines=3)
+    with pytest.raises(MeasureError):
+        latch.run_window(tmp_path / "absent.txt")
