@@ -5,7 +5,7 @@ export PDK := ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES := bias clkdrv swdrv cellsw cellsw8 cellsw4 cellsw2 cellsw1 csarray rload
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(LEAVES))) build/netlist/ctrl.spice
-STIMULI := benches/stim/func.inc benches/stim/func_codes.txt benches/stim/sfdr23.inc benches/stim/sfdr95.inc benches/stim/static.inc benches/stim/static_codes.txt
+STIMULI := benches/stim/func.inc benches/stim/func_codes.txt benches/stim/sfdr23.inc benches/stim/sfdr95.inc benches/stim/static.inc benches/stim/static_codes.txt benches/stim/model_cells.inc
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -54,7 +54,7 @@ layout-png: build/layout/csarray.mag
 	@test -s build/layout/csarray.gds || { cat build/layout/csarray.gds.log; exit 1; }
 	$(PYTHON_EXE) layout/csarray_png.py build/layout/csarray.gds doc/csarray.png
 
-$(STIMULI) &: benches/make_stimuli.py measure/stimulus.py
+$(STIMULI) &: benches/make_stimuli.py measure/stimulus.py measure/model.py
 	$(PYTHON) benches/make_stimuli.py
 
 # the Python packages that measure/ and its tests import (PyPI)

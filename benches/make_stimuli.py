@@ -16,6 +16,7 @@ import pathlib
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+from measure import model  # noqa: E402
 from measure.stimulus import TONE_PHASE, tone_codes  # noqa: E402
 
 T = 5e-9            # clock period, 200 MS/s
@@ -135,6 +136,28 @@ def main():
         lines += [f".param t0={t0 * 1e9:.3f}n", f".param tstop={(t0 + 128 * T) * 1e9 + 1:.3f}n"]
         write(f"{bench}.inc", lines)
         (HERE / f"{bench}_t0.txt").write_text(f"{t0:.6e}\n")
+
+    write("model_cells.inc", model_cells())
+
+
+def model_cells():
+    """T/B and OUTP's termination supply for the model's cell staircase (measure.model)."""
+    steps = model.cell_steps()
+    times = [s * model.HOLD for s in range(1, len(steps))]
+    lines = head("model_cells: one code line at a time steered to OUTP, CLK held low")
+    for k in range(model.LINES):
+        name = f"T{k}" if k < model.UNARY else f"B{k - model.UNARY}"
+        levels = [int(k in on) for on, _ in steps]
+        lines.append(pwl(name, f"{name.lower()}s", levels, times, "dvdd"))
+    points = [(0.0, False)]
+    for t, (before, after) in zip(times, zip(steps, steps[1:])):
+        if before[1] != after[1]:
+            points += [(t, before[1]), (t + EDGE, after[1])]
+    level = {False: "{vdd}", True: f"{{vdd-{model.TERM_STEP}}}"}
+    body = " ".join(f"{t * 1e9:.4f}n {level[low]}" for t, low in points)
+    lines.append(f"Vtermp termp 0 PWL({body}) ac 1")
+    lines.append(f".param tstop={len(steps) * model.HOLD * 1e9:.1f}n")
+    return lines
 
 
 if __name__ == "__main__":

@@ -13,12 +13,20 @@ exits non-zero (1 for a refused input, 2 for bad arguments).
                                                   t_wake_us, final_err_lsb (toggle_err_lsb)
     latch  FILE                                   latch_setup_ns, latch_hold_ns
     skew   FILE --off OFFFILE                     skew_w8_ps .. skew_w1_ps, skew_ps, tsw_unary_ns
+    model-params CELLS --ac AC [--timing TIMING] -o PARAMS
+                                                  the model's parameter file; ifs_cells_ma,
+                                                  cells_fit_lsb and the load, pole and timing
+    model-codes (--n N --bin K | --levels) -o CODES
+                                                  a tone record's codes with 4 lead-in, or 0 and 255
+    model-fullscale LEVELS                        ifs_ma
+    model-sndr FILE --n N --fin F --t0 T0 --noise V
+                                                  sfdr_dbc, sndr_noiseless_db, sndr_db with the noise
 """
 import argparse
 import sys
 
 from . import MeasureError
-from . import func, latch, sfdr, skew, static, stimulus, wakeup
+from . import func, latch, model, sfdr, skew, static, stimulus, wakeup
 
 
 class Parser(argparse.ArgumentParser):
@@ -56,6 +64,25 @@ def parser():
     s.add_argument("--release", type=float, required=True)
     s.add_argument("--toggle", type=float, help="codes toggle from the CLK edge after this time")
     s.add_argument("--toggle-ref", type=float, help="the same in the reference run")
+    s = sub.add_parser("model-params", help="the model's parameters from its block runs")
+    s.add_argument("file")
+    s.add_argument("--ac", required=True)
+    s.add_argument("--timing", help="without it the cells switch at once (full-scale runs only)")
+    s.add_argument("-o", dest="out", required=True)
+    s = sub.add_parser("model-codes", help="codes for the model's record")
+    s.add_argument("--n", type=int)
+    s.add_argument("--bin", type=int)
+    s.add_argument("--levels", action="store_true", help="codes 0 and 255, each held 3 samples")
+    s.add_argument("-o", dest="out", required=True)
+    s = sub.add_parser("model-fullscale", help="full-scale current of the model")
+    s.add_argument("file")
+    s = sub.add_parser("model-sndr", help="SFDR and SNDR of the model's record, with output noise")
+    s.add_argument("file")
+    s.add_argument("--fs", type=float, default=200e6)
+    s.add_argument("--n", type=int, required=True)
+    s.add_argument("--fin", type=float, required=True)
+    s.add_argument("--t0", type=float, required=True)
+    s.add_argument("--noise", type=float, required=True, help="output noise, V rms over the band")
     return p
 
 
@@ -75,6 +102,14 @@ def main(argv=None):
             if a.tone:
                 codes = stimulus.tone_codes(a.n, sfdr.tone_bin(a.fs, a.n, a.fin))
             r = sfdr.run(a.file, a.fs, a.n, a.fin, a.t0, a.os, codes)
+        elif a.kind == "model-params":
+            r = model.params(a.file, a.ac, a.timing, a.out)
+        elif a.kind == "model-codes":
+            r = model.write_codes(a.out, a.n, a.bin, a.levels)
+        elif a.kind == "model-fullscale":
+            r = model.full_scale(a.file)
+        elif a.kind == "model-sndr":
+            r = model.sndr_with_noise(a.file, a.fs, a.n, a.fin, a.t0, a.noise)
         else:
             r = wakeup.run(a.file, a.ref, a.release, a.toggle, a.toggle_ref)
     except MeasureError as e:

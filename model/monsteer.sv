@@ -57,43 +57,36 @@ module dac_model (
     cells_read = 0;
     globals_read = 0;
     while ($fscanf(fd, "%s", key) == 1) begin
-      case (key)
-        "avdd": begin
-          got = $fscanf(fd, "%f", avdd);
-          if (got != 1 || !(avdd > 0.0)) fail("bad avdd");
+      if (key == "avdd") begin
+        got = $fscanf(fd, "%f", avdd);
+        if (got != 1 || !(avdd > 0.0)) fail("bad avdd");
+      end else if (key == "r_load") begin
+        got = $fscanf(fd, "%f %f", r_load[P], r_load[N]);
+        if (got != 2 || !(r_load[P] > 0.0 && r_load[N] > 0.0)) fail("bad r_load");
+      end else if (key == "r_term") begin
+        got = $fscanf(fd, "%f", r_term);
+        if (got != 1 || r_term < 0.0) fail("bad r_term");
+      end else if (key == "c_out") begin
+        got = $fscanf(fd, "%f %f", c_out[P], c_out[N]);
+        if (got != 2 || c_out[P] < 0.0 || c_out[N] < 0.0) fail("bad c_out");
+      end else if (key == "cell") begin
+        got = $fscanf(fd, "%d %f %f %f %f %f %f %f %f %f %f %f", k, value[0], value[1], value[2],
+                      value[3], value[4], value[5], value[6], value[7], value[8], value[9],
+                      value[10]);
+        if (got != 12 || k < 0 || k >= CELLS) fail($sformatf("bad cell line (%0d fields)", got));
+        current[k] = value[0];
+        conductance[k] = value[1];
+        v_ref[k] = value[2];
+        for (int s = 0; s < 2; s++) begin
+          on_delay[s][k] = value[3 + 4 * s] * 1e9;
+          on_time[s][k] = value[4 + 4 * s] * 1e9;
+          off_delay[s][k] = value[5 + 4 * s] * 1e9;
+          off_time[s][k] = value[6 + 4 * s] * 1e9;
+          if (on_time[s][k] < 0.0 || off_time[s][k] < 0.0) fail("negative ramp time");
         end
-        "r_load": begin
-          got = $fscanf(fd, "%f %f", r_load[P], r_load[N]);
-          if (got != 2 || !(r_load[P] > 0.0 && r_load[N] > 0.0)) fail("bad r_load");
-        end
-        "r_term": begin
-          got = $fscanf(fd, "%f", r_term);
-          if (got != 1 || r_term < 0.0) fail("bad r_term");
-        end
-        "c_out": begin
-          got = $fscanf(fd, "%f %f", c_out[P], c_out[N]);
-          if (got != 2 || c_out[P] < 0.0 || c_out[N] < 0.0) fail("bad c_out");
-        end
-        "cell": begin
-          got = $fscanf(fd, "%d %f %f %f %f %f %f %f %f %f %f %f", k, value[0], value[1], value[2],
-                        value[3], value[4], value[5], value[6], value[7], value[8], value[9],
-                        value[10]);
-          if (got != 12 || k < 0 || k >= CELLS) fail($sformatf("bad cell line (%0d fields)", got));
-          current[k] = value[0];
-          conductance[k] = value[1];
-          v_ref[k] = value[2];
-          for (int s = 0; s < 2; s++) begin
-            on_delay[s][k] = value[3 + 4 * s] * 1e9;
-            on_time[s][k] = value[4 + 4 * s] * 1e9;
-            off_delay[s][k] = value[5 + 4 * s] * 1e9;
-            off_time[s][k] = value[6 + 4 * s] * 1e9;
-            if (on_time[s][k] < 0.0 || off_time[s][k] < 0.0) fail("negative ramp time");
-          end
-          cells_read++;
-          continue;
-        end
-        default: fail($sformatf("unknown key '%s' in %s", key, path));
-      endcase
+        cells_read++;
+        continue;
+      end else fail($sformatf("unknown key '%s' in %s", key, path));
       globals_read++;
     end
     $fclose(fd);
