@@ -116,7 +116,7 @@ def cells(path, ac_path):
     t, c = columns(path, ["i(viop)", "i(vion)", "v(outp)", "v(outn)", "v(avdd)", "v(termp)"],
                    "cells record")
     reads = read_times()
-    if t[0] > 0 or t[-1] < reads[-1]:
+    if t[0] > reads[0] or t[-1] < reads[-1]:
         raise MeasureError(f"the cells record ends at {t[-1]:.4g} s, before its last read at "
                            f"{reads[-1]:.4g} s (truncated?)")
     at = {name: np.interp(reads, t, v) for name, v in c.items()}
@@ -186,7 +186,8 @@ def mean_over(t, y, start, stop):
     inside = (t >= start) & (t <= stop)
     if np.count_nonzero(inside) < 2:
         raise MeasureError(f"fewer than two points between {start:.4g} and {stop:.4g} s")
-    return float(np.trapz(y[inside], t[inside]) / (t[inside][-1] - t[inside][0]))
+    tt, yy = t[inside], y[inside]
+    return float(np.sum((yy[1:] + yy[:-1]) * np.diff(tt)) / 2 / (tt[-1] - tt[0]))
 
 
 def edge(t, i, t_fall, turning_on, name):
