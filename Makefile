@@ -9,7 +9,7 @@ STIMULI := benches/stim/func.inc benches/stim/func_codes.txt benches/stim/sfdr23
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup netlists stimuli layout layout-png rnet test pytest signoff blocks skew sfdr95-corners step-check vlostep crossings plots clean
+.PHONY: all setup netlists stimuli layout layout-png rnet test pytest signoff blocks skew sfdr95-corners step-check vlostep crossings plots model-sweep clean
 all: setup netlists stimuli
 	signoff sim signoff/monsteer.toml func --corner tt
 
@@ -94,6 +94,14 @@ step-check: netlists stimuli
 
 vlostep: netlists
 	signoff sim signoff/monsteer.toml vlostep --corner tt,ss_cold,ff_hot
+
+# SFDR and SNDR against frequency on the model at every corner (doc/model_sweep.md and .png), with
+# the sfdr95 deck at tt for the transistors' point
+model-sweep: netlists stimuli layout
+	signoff sim -j 2 signoff/monsteer.toml model --corner tt,ss_cold,ff_hot --out build/signoff/model-sweep
+	signoff sim signoff/monsteer.toml sfdr95 --corner tt --out build/signoff/model-sweep-sfdr95
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	$(PYTHON) doc/model_sweep.py build/signoff/model-sweep/spec/model build/signoff/model-sweep-sfdr95/spec/sfdr95/tt
 
 # the datasheet's curves (doc/*.png) from the last `make test`; needs matplotlib
 plots:

@@ -30,13 +30,18 @@ module dac_model (
   real r_load [2] = '{50.0, 50.0};       // rppd load per side, ohm
   real r_term = 0.0;                     // bench termination per side to AVDD, ohm (0: none)
   real c_out [2] = '{0.0, 0.0};          // F per side
-  real time_step = 0.0125;                  // ns
+  // 25 ps moved the sfdr23 record's SFDR by 0.002 dB against 6.25 ps, at half the time of 12.5 ps
+  real time_step = 0.025;                // ns
 
   // STATE
   logic [CELLS-1:0] side;                // 1: steered to OUTP
   logic [CELLS-1:0] previous;            // side before the last change
   real t_switch [CELLS];                 // ns, CLK fall of the last change
   real busy_until = 0.0;                 // ns
+  logic [CELLS-1:0] moving;              // cells whose current still ramps
+  int moving_list [CELLS];
+  int moving_count;
+  real g_fixed [2], sink_fixed [2];      // the other cells' conductance and sink, per side
   real v [2];                            // V(OUTP), V(OUTN)
   real iop, ion;                         // currents sunk from OUTP and OUTN, A
   real vout;                             // V(OUTN) - V(OUTP), V
@@ -121,15 +126,41 @@ module dac_model (
     return 1.0 / r_load[s] + ((r_term > 0.0) ? 1.0 / r_term : 0.0);
   endfunction
 
+  // Cells whose ramps have ended are summed once an edge, so a step visits only the moving ones.
+  task automatic regroup();
+    real w;
+
+    moving_count = 0;
+    for (int k = 0; k < CELLS; k++) begin
+      moving[k] = (side[k] != previous[k]) && (t_switch[k] + ramps_end(k) > $realtime);
+      if (moving[k]) begin
+        moving_list[moving_count] = k;
+        moving_count++;
+      end
+    end
+    for (int s = 0; s < 2; s++) begin
+      g_fixed[s] = 0.0;
+      sink_fixed[s] = 0.0;
+      for (int k = 0; k < CELLS; k++) begin
+        if (moving[k]) continue;
+        w = weight(s, k, 1.0e30);
+        g_fixed[s] += w * conductance[k];
+        sink_fixed[s] += w * (current[k] - conductance[k] * v_ref[k]);
+      end
+    end
+  endtask
+
   task automatic advance(input real h);
     real t, g_load, g_cells, sink, w, v_final, tau;
 
     t = $realtime - h / 2.0;
     for (int s = 0; s < 2; s++) begin
       g_load = load_conductance(s);
-      g_cells = 0.0;
-      sink = 0.0;
-      for (int k = 0; k < CELLS; k++) begin
+      g_cells = g_fixed[s];
+      sink = sink_fixed[s];
+      for (int m = 0; m < moving_count; m++) begin
+        int k;
+        k = moving_list[m];
         w = weight(s, k, t);
         if (w != 0.0) begin
           g_cells += w * conductance[k];
@@ -167,6 +198,7 @@ module dac_model (
     if ($value$plusargs("model_step=%f", time_step) && !(time_step > 0.0)) fail("model_step must be positive");
     side = '0;
     previous = '0;
+    regroup();
     settle();
   end
 
@@ -204,7 +236,7 @@ module dac_model (
 
     tau = 0.0;
     for (int s = 0; s < 2; s++)
-      if (c_out[s] * r_load[s] * 1e9 > tau) tau = c_out[s] * r_load[s] * 1e9;
+      if (c_out[s] / load_conductance(s) * 1e9 > tau) tau = c_out[s] / load_conductance(s) * 1e9;
     lines = {B, T};
     for (int k = 0; k < CELLS; k++) begin
       next = (lines[k] === 1'b1);
@@ -216,11 +248,15 @@ module dac_model (
         if (done > busy_until) busy_until = done;
       end
     end
+    regroup();
     advance(0.0);
     -> latched;
   end
 
-  always @(PD) advance(0.0);
+  always @(PD) begin
+    regroup();
+    advance(0.0);
+  end
 
   // STEPPING
   // Steps run only while a cell switches or the output settles; then the node is set to its
