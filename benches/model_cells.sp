@@ -52,9 +52,9 @@ Ctn outn avdd 2p
 
 * STAIRCASE
 * Each step is held 4 ns and read 0.1 ns before its end, with the static bench's reltol 1e-3 and
-* trtol 20. At tt they moved no line's current by more than 1e-5 LSB against reltol 1e-4 and took
-* 25 s against 66 s. Each conductance comes from two adjacent steps, because the lines' currents
-* drift by about 1e-4 LSB over the run.
+* trtol 20. At tt the lines' sum moved by 3e-5 of itself against reltol 1e-4, in 25 s against 66 s.
+* Each conductance comes from two adjacent steps, because the lines' currents drift by a few nA
+* over the run, which swamped the conductance when its two steps were 76 ns apart.
 .option reltol=1e-3 trtol=20
 .tran 10p {tstop} 0 0.5n
 .control
