@@ -81,6 +81,8 @@ module model_tb;
   // WAVEFORM
   // Written as ngspice's wrdata with wr_singlescale and wr_vecnames, on a grid through t0 (the
   // measurement's first point). $fstrobe reads vout after the model's own update at that instant.
+  // The model steps from each CLK fall, so a point can be up to one model step old. With a 6.25 ps
+  // step, which falls on this grid, the sfdr23 record moved by 0.002 dB against the 25 ps default.
   initial begin
     int fd;
 
