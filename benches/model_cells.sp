@@ -78,7 +78,9 @@ echo "c_out $&c_p $&c_n" > model_ac.txt
 
 * NOISE
 * Differential output noise from fs/2048 to fs/2 at the same point. ngspice has no periodic noise
-* analysis, so this stands in for the clocked circuit's noise. KLU breaks .noise here.
+* analysis, so this stands in for the clocked circuit's noise. With every line on one side, the
+* bias lines' noise reaches the output at full scale, so this is the upper end over the codes.
+* KLU breaks .noise here.
 option sparse
 noise v(outn,outp) vtermn dec 10 97.65625k 100meg
 setplot noise2
