@@ -7,11 +7,11 @@ export PDK := ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES := bias clkdrv swdrv cellsw cellsw8 cellsw4 cellsw2 cellsw1 csarray rload
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(LEAVES))) build/netlist/ctrl.spice
-STIMULI := benches/stim/func.inc benches/stim/func_codes.txt benches/stim/sfdr23.inc benches/stim/sfdr95.inc benches/stim/static.inc benches/stim/static_codes.txt
+STIMULI := benches/stim/func.inc benches/stim/func_codes.txt benches/stim/sfdr23.inc benches/stim/sfdr95.inc benches/stim/static.inc benches/stim/static_codes.txt benches/stim/model_cells.inc
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup netlists stimuli layout layout-png rnet test pytest signoff flow blocks skew sfdr95-corners step-check vlostep window crossings plots clean
+.PHONY: all setup netlists stimuli layout layout-png rnet test pytest signoff flow blocks skew sfdr95-corners step-check vlostep window crossings plots model-sweep clean
 all: setup netlists stimuli
 	signoff sim signoff/monsteer.toml func --corner tt
 
@@ -56,7 +56,7 @@ layout-png: build/layout/csarray.mag
 	@test -s build/layout/csarray.gds || { cat build/layout/csarray.gds.log; exit 1; }
 	$(PYTHON_EXE) layout/csarray_png.py build/layout/csarray.gds doc/csarray.png
 
-$(STIMULI) &: benches/make_stimuli.py measure/stimulus.py
+$(STIMULI) &: benches/make_stimuli.py measure/stimulus.py measure/model.py
 	$(PYTHON) benches/make_stimuli.py
 
 # the Python packages that measure/ and its tests import (PyPI)
@@ -105,6 +105,14 @@ window: netlists stimuli layout
 
 vlostep: netlists
 	signoff sim signoff/monsteer.toml vlostep --corner tt,ss_cold,ff_hot
+
+# SFDR and SNDR against frequency on the model at every corner (doc/model_sweep.md and .png), with
+# the sfdr95 deck at tt for the transistors' point
+model-sweep: netlists stimuli layout
+	signoff sim -j 2 signoff/monsteer.toml model --corner tt,ss_cold,ff_hot --out build/signoff/model-sweep
+	signoff sim signoff/monsteer.toml sfdr95 --corner tt --out build/signoff/model-sweep-sfdr95
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	$(PYTHON) doc/model_sweep.py build/signoff/model-sweep/spec/model build/signoff/model-sweep-sfdr95/spec/sfdr95/tt
 
 # the datasheet's curves (doc/*.png) from the last `make test`; needs matplotlib
 plots:
