@@ -1,14 +1,4 @@
 #!/usr/bin/env python3
-"""Writes the datasheet's main curves as small PNGs in doc/, from a signoff run folder.
-
-    python3 doc/plots.py build/signoff/monsteer/spec    (after `make test`; needs matplotlib)
-
-- doc/func_tt.png: the whole circuit's output through the func bench's codes at tt, with the samples
-  taken at CLK's rising edges (measure.func).
-- doc/sfdr23_tt.png: the spectrum of the 23.4375 MHz record at tt, resampled as measure.sfdr does.
-- doc/inl_ss_cold.png: INL and DNL of the worst ss_cold mismatch sample of the static staircase.
-The PNGs are committed with this script; each names its run in its title.
-"""
 import pathlib
 import sys
 
@@ -39,11 +29,11 @@ def func_plot(spec):
     fig.savefig(OUT / "func_tt.png")
 
 
-def sfdr_plot(spec):
-    _, d = wave.read(spec / "sfdr23" / "tt" / "sfdr23.txt", 2)
-    t0 = float((ROOT / "benches" / "stim" / "sfdr23_t0.txt").read_text())
+def sfdr_plot(spec, bench, fin):
+    _, d = wave.read(spec / bench / "tt" / f"{bench}.txt", 2)
+    t0 = float((ROOT / "benches" / "stim" / f"{bench}_t0.txt").read_text())
     power = sfdr.spectrum(d[:, 0], d[:, 1], 200e6, 128, t0)
-    k = sfdr.tone_bin(200e6, 128, 23.4375e6)
+    k = sfdr.tone_bin(200e6, 128, fin)
     db = 10 * np.log10(power / power[k])
     f = np.arange(len(power)) * 200e6 / 128
     fig, ax = plt.subplots(figsize=(6.4, 2.8), dpi=100)
@@ -52,9 +42,25 @@ def sfdr_plot(spec):
     ax.set_xlabel("frequency (MHz), DC to fs/2")
     ax.set_ylabel("dBc")
     r = sfdr.tone_figures(power, k)
-    ax.set_title(f"sfdr23, tt, schematic + extracted array: SFDR {r['sfdr_dbc']:.1f} dBc, SNDR {r['sndr_db']:.1f} dB", fontsize=9)
+    circuit = "dac_core" if bench == "sfdr23" else "monsteer"
+    ax.set_title(f"{bench}, {circuit}, tt, schematic + extracted array: SFDR {r['sfdr_dbc']:.1f} dBc, "
+                 f"SNDR {r['sndr_db']:.1f} dB", fontsize=9)
     fig.tight_layout()
-    fig.savefig(OUT / "sfdr23_tt.png")
+    fig.savefig(OUT / f"{bench}_tt.png")
+
+
+def wakeup_plot(spec):
+    fig, ax = plt.subplots(figsize=(6.4, 2.8), dpi=100)
+    for corner in ("tt", "ss_cold", "ff_hot"):
+        _, d = wave.read(spec / "wakeup" / corner / "wake.txt", 4)
+        keep = d[:, 0] < 1.2e-6
+        ax.plot((d[keep, 0] - 100e-9) * 1e6, d[keep, 1] * 1e3, lw=0.8, label=f"{corner}, AVDD − OUTP")
+    ax.set_xlabel("time after PD release (us)")
+    ax.set_ylabel("mV")
+    ax.set_title("wakeup, dac_core, schematic + extracted array: mid-scale code held", fontsize=9)
+    ax.legend(fontsize=7)
+    fig.tight_layout()
+    fig.savefig(OUT / "wakeup.png")
 
 
 def inl_plot(spec):
@@ -79,5 +85,7 @@ def inl_plot(spec):
 if __name__ == "__main__":
     spec = pathlib.Path(sys.argv[1])
     func_plot(spec)
-    sfdr_plot(spec)
+    sfdr_plot(spec, "sfdr23", 23.4375e6)
+    sfdr_plot(spec, "sfdr95", 95.3125e6)
+    wakeup_plot(spec)
     inl_plot(spec)

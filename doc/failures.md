@@ -182,3 +182,34 @@ corner that showed them; all are from the schematic unless said otherwise.
   (24 % faster, but reads off by up to 0.23 LSB: not taken); `bypass=1` (1 to 7 % faster within the
   machine's spread, reads unchanged). Looser abstol and vntol gave nothing (recorded earlier).
 - **Fix:** none that keeps the rows: the figure stays in signoff/pending (ci_cpu) at 168 CPU-minutes.
+
+## The flow rebuilt the launch delay as a clock tree (flow)
+- **Seen:** the tree builder stopped with ODB-0370 while it tried to rebuild clk_d through the
+  dont_touch flip-flops.
+- **Cause:** left to find the clock nets itself, it took the launch delay's output as a tree to build.
+- **Fix:** `CTS_ARGS = -clk_nets CLK`. It skips that net for its single sink, so the launch delay's
+  buffer stays the clock tree, as simulated.
+
+## Kept cells without supply (flow)
+- **Seen:** ODB-0383 for all 94 cells, whose VDD and VSS were left unconnected.
+- **Cause:** `global_connect` skips dont_touch cells, and the cells were marked before the grid's pass.
+- **Fix:** flow/keep.tcl joins the supply pins first, then marks the cells. flow/flow.tcl fails on
+  ODB-0383.
+
+## Setup and hold slack missed in the flow (ctrl)
+- **Seen:** with the output window taken from the architecture's budget (T/B settled 0.7 to 1.8 ns
+  after CLK), the flow's setup slack was −0.249 ns at the slow corner and its hold slack −0.057 ns at
+  the fast one, with the 5 % derate. A smaller core (−0.266/−0.059), the stock repair without
+  dont_touch (+0.195/−0.344, with 30 named cells removed) and a shorter launch delay (−0.069/−0.136)
+  gave nothing that kept the decoder.
+- **Cause:** the budget's 1.8 ns bound includes the level shifter in swdrv, and its 0.7 ns bound
+  came from ff_hot while the flow's fast Liberty is at −40 C. Held at both corners, the window was
+  narrower than the lines' spread from the fast to the slow corner.
+- **Fix:** the window bench measures the window at ctrl's pins on the whole circuit at the crossings
+  that bound it for each Liberty corner: 0.646 ns (ff, −40 C, DVDD 1.32 V, AVDD 3.0 V) to 2.136 ns
+  (ss, 85 C, DVDD 1.08 V, AVDD 3.6 V). flow/ctrl.sdc takes 0.65 to 2.13 ns. The slack was then
+  +0.080/−0.007 ns. A buf_1 in place of the launch delay's buf_2 moved every line 28 ps later at
+  the fast corner, which left T[14] 14 ps late at the slow one, 60 ps behind the other lines because
+  of its nand4. T[14]'s second level is now an inverter, and the slack is +0.043/+0.022 ns
+  (`make flow`). A buf_1 in the row buffers also met the flow (+0.016/+0.010 ns) but slowed the
+  pins' edges, which took 0.09 ns off the window's late bound, so it was not kept.
