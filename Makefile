@@ -11,7 +11,7 @@ STIMULI := benches/stim/func.inc benches/stim/func_codes.txt benches/stim/sfdr23
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup netlists stimuli layout layout-png rnet test pytest signoff flow blocks skew sfdr95-corners step-check vlostep window crossings plots model-sweep clean
+.PHONY: all setup netlists stimuli layout layout-png rnet test pytest signoff flow blocks skew sfdr95-corners step-check vlostep window input-timing crossings plots model-sweep clean
 all: setup netlists stimuli
 	signoff sim signoff/monsteer.toml func --corner tt
 
@@ -77,6 +77,10 @@ signoff: netlists stimuli layout
 # the logic through OpenROAD-flow-scripts, alone; its run folder is build/flow
 flow: build/ctrl/ctrl.json
 	SIGNOFF_DIR=build/flow tclsh flow/flow.tcl
+
+# D's setup and hold time at ctrl's pins, from the routed block of `make flow`
+input-timing:
+	openroad -no_init -exit flow/input_timing.tcl
 
 blocks: netlists
 	signoff sim signoff/monsteer.toml drv vlo --corner tt,ss_cold,ff_hot

@@ -1,10 +1,3 @@
-"""SFDR and SNDR against output frequency on the model, at each corner, into doc/model_sweep.md and
-doc/model_sweep.png.
-
-Run by `make model-sweep` on the model bench's run folders (their model_params.txt and
-model_noise.txt) and on a transistor sfdr95 run at tt, which is compared with the model's
-95.3125 MHz record of the same code vector.
-"""
 import argparse
 import math
 import pathlib

@@ -51,9 +51,10 @@ schematics.
 ## Results
 
 Every figure below was printed by `signoff run` in CI (`bash .ci/run` on a clean clone of commit
-fd0e0de, 2026-12-22, and again of b020c18 and 8e92f18 with the same figures; doc/results.md has every
-figure by corner). "from" says what was simulated:
-"schematic + array" is the schematic cells with the drawn array extracted. Mismatch rows take the worst
+873cd45 with an empty HOME, 2026-12-22; doc/results.md has every figure by corner, and
+doc/datasheet.md the datasheet). Both configurations end in `SIGNOFF PASS`. "from" says what was
+simulated: "schematic + array" is the schematic cells with the drawn array extracted, "model" the
+real-number model with its parameters from block runs at the same corner. Mismatch rows take the worst
 of 10 fixed-seed samples a corner.
 
 | row (specification) | limit | result | worst at | from |
@@ -67,38 +68,50 @@ of 10 fixed-seed samples a corner.
 | power, 95.3125 MHz tone | ≤ 32 mW | 19.1 mW | tt | schematic + array |
 | whole circuit, worst sampled error (func_tt, func) | ≤ 1 LSB | 0.015 LSB (0.013–0.015) | ss_cold | schematic + array |
 | stability of VLO's recharge loop, worst phase margin | ≥ 45° | 60.7° (60.7–61.7) | ss_cold, 500 uA sink | schematic + array |
-| stretch: SFDR at 95.3125 MHz | ≥ 45 dBc | 58.54 dBc; ideal vector 58.90, own distortion 68.7 dBc (78.6 at a 10 ps step) | tt | schematic + array |
-| stretch: SNDR near Nyquist | ≥ 47 dB | not built (the model comes later) | | model |
-| model against transistors, SFDR at 23.4 MHz | ≤ 3 dB | not built (the model comes later) | | model |
+| model against transistors, SFDR at 23.4375 MHz (model_agreement) | ≤ 3 dB | 0.089 dB (0.018–0.089) | ss_cold | model and schematic + array |
+| stretch: SFDR at 95.3125 MHz | ≥ 45 dBc | 58.63 dBc; ideal vector 58.90, own distortion 69.1 dBc | tt | schematic + array |
+| stretch: SNDR near Nyquist, 2,048 samples at 95.41 MHz | ≥ 47 dB | 47.54 dB (47.54–47.56) with a .noise estimate, 47.63 without | tt | model |
 | logic bench: every code and a seeded random sequence, RTL and gate level (logic_bench) | 0 failures | 0 | | Icarus, RTL and Yosys netlist |
 | reset test: unknown outputs after reset, RTL and gate level (logic_reset) | 0 | 0 | | Icarus, RTL and Yosys netlist |
-| flow DRC and slack at slow and fast corners | 0 / ≥ 0 ns | not built (the logic's flow comes later) | | |
+| routing violations after the kit's OpenROAD flow (flow_drc) | 0 | 0 | | routed ctrl |
+| setup and hold slack, slow and fast Liberty, 5 % derate | ≥ 0 ns | setup 0.043 ns, hold 0.022 ns | slow (setup), fast (hold) | routed ctrl, parasitics extracted |
 
 | row (the project's own) | limit | result | worst at | from |
 |---|---|---|---|---|
-| latch setup: code at every driver's latch before it opens | ≥ 0.5 ns | 0.92 ns | ss_cold | schematic + array |
-| latch hold: after it closes | ≥ 0.2 ns | 0.33 ns | ff_hot | schematic + array |
-| latch hold, DVDD 1.32 V with AVDD 3.0 V | ≥ 0.2 ns | 0.23 ns | ff_hot | schematic + array |
-| latch setup, DVDD 1.08 V with AVDD 3.6 V | ≥ 0.5 ns | 0.89 ns | ss_cold | schematic + array |
+| latch setup: code at every driver's latch before it opens | ≥ 0.5 ns | 0.86 ns | ss_cold | schematic + array |
+| latch hold: after it closes | ≥ 0.2 ns | 0.35 ns | ff_hot | schematic + array |
+| latch hold, DVDD 1.32 V with AVDD 3.0 V | ≥ 0.2 ns | 0.25 ns | ff_hot | schematic + array |
+| latch setup, DVDD 1.08 V with AVDD 3.6 V | ≥ 0.5 ns | 0.84 ns | ss_cold | schematic + array |
 | VLO's distance from its final level 1 us after release | ≤ 20 mV | 0.027 mV | ss_cold | schematic + array |
+| the model's full-scale current (model_full_scale) | 3.8–4.2 mA | 4.026–4.050 mA | ss_cold | model |
 | unary line against the mean line (`signoff/csarray.toml`, array alone) | ≤ 0.3 LSB | 0.194 LSB (0.069–0.194) | ss_cold, sample 7 | extracted array |
 
 `signoff/csarray.toml` also passes the kit's DRC (no error), LVS against the xschem netlist and
-extraction: SIGNOFF PASS. The three planted faults are caught in the same CI run: the cascode gates on
-VBN (full scale 3.00–3.09 mA), the pull-up's power-down switch left out of bias (1,508 uA in power-down
-at ff_hot) and one unit's drain on its neighbour's line (LVS: W = 60 and 68 um against 64). After the
-wake-up, codes toggled about mid-scale match the reference run to 7e-7 LSB.
+extraction. The four planted faults are caught in the same CI run: the cascode gates on VBN (full
+scale 2.995–3.087 mA on the transistors, and the same through the model's full-scale row), the
+pull-up's power-down switch left out of bias (860–1,508 uA in power-down), one unit's drain on its
+neighbour's line (LVS: W = 60 and 68 um against 64) and an off-by-one threshold in ctrl's decoder (568
+failed checks in the logic bench). After the wake-up, codes toggled about mid-scale match the reference
+run to 7e-7 LSB.
 
-Only `SIGNOFF PASS` is signed off. Until the model, the logic's flow and the datasheet exist, the verdict of `signoff/monsteer.toml` is `SIGNOFF OPEN`: everything
-that failed stands in `signoff/pending`, which CI prints, with its reason and best figure.
+The routed lines' skew from the flow's own timing report is 0.22 ns at the slow corner (arrivals 1.60
+to 2.09 ns after CLK) and 0.08 ns at the fast one (0.67 to 0.87 ns). Every line arrives inside the
+latches' window at ctrl's pins, 0.646 to 2.136 ns after CLK, which the window bench measures on the
+whole circuit (`make window`) and flow/ctrl.sdc holds as 0.65 to 2.13 ns. The latches remove that skew:
+the cells switch together on CLK's falling edge.
+
+Only `SIGNOFF PASS` is signed off. `signoff/pending`, which CI prints, holds one item, the CI's CPU
+time (below).
 
 ![func at tt](doc/func_tt.png)
 ![sfdr23 at tt](doc/sfdr23_tt.png)
 ![INL and DNL, worst ss_cold sample](doc/inl_ss_cold.png)
+![SFDR and SNDR against frequency on the model](doc/model_sweep.png)
 
 The curves come from the CI run's folders by `make plots` (doc/plots.py): the whole circuit's output
 through the func codes with its samples, the 23.4375 MHz spectrum, and the worst mismatch sample's INL
-and DNL at ss_cold; all from the schematic cells with the extracted array.
+and DNL at ss_cold, all from the schematic cells with the extracted array. SFDR and SNDR against output
+frequency come from the model at each corner (`make model-sweep`, doc/model_sweep.md).
 
 ## Running it
 
@@ -121,6 +134,10 @@ make test     # installs numpy and pytest from PyPI, runs the measurement tests,
 | `make crossings` | the blocks' short benches, fullscale and func with the passives' corners crossed and the supplies crossed |
 | `make sfdr95-corners` | the stretch row at every corner |
 | `make step-check` | sfdr23 at tt with a 10 ps maximum step |
+| `make model-sweep` | the model bench at every corner, then SFDR and SNDR against output frequency on the model (doc/model_sweep.md, .png) |
+| `make flow` | ctrl through OpenROAD-flow-scripts alone, into build/flow |
+| `make input-timing` | D's setup and hold time at ctrl's pins on the block that `make flow` routed |
+| `make window` | the latches' window at ctrl's pins on the whole circuit, at the two crossings that bound it |
 | `make plots` | the curves in doc/ from the last `make test` |
 
 Tools it needs, all found on PATH:
@@ -130,51 +147,57 @@ Tools it needs, all found on PATH:
   `signoff/monsteer.limits.toml`. Its last line is the verdict; only `SIGNOFF PASS` is signed off.
 - ngspice 45 (with KLU and OSDI), xschem 3.4, Yosys (with read_slang built in), Magic 8.3 (the array's
   layout), and Netgen and KLayout (signoff's LVS and DRC), GNU make, bash.
-- Icarus Verilog 13 (`iverilog -g2012`) and tclsh for the logic's testbenches.
+- Icarus Verilog 13 (`iverilog -g2012`) and tclsh for the logic's testbenches and the model.
+- OpenROAD and OpenROAD-flow-scripts under `FLOW_HOME` (default `/opt/orfs/flow`, platform
+  ihp-sg13g2) for the logic's flow. The flow's `make lvs` fails as installed, so the flow bench leaves
+  LVS out.
 - Python 3 with numpy and pytest (`make test` installs them from PyPI).
 - The IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`): its ngspice models, xschem symbols and
   sg13g2_stdcell.
 
 ## CPU time
 
-Each run is one ngspice process on one core. The columns are the minutes from each run's start to its
-end in the CI run of commit 8e92f18 (2026-12-22 06:29–06:58, 8 runs at a time on 8 cores with nothing
-else running), close to CPU minutes. The whole `.ci/run` took 1,735 s and 168 CPU-minutes (`time`),
-163 of them in the runs below and 3 in the faults' reruns.
+Each run is one process on one core (ngspice with one thread). The columns are the minutes from each
+run's start to its end in the CI run of commit 873cd45 (2026-12-22 21:34–22:02, 8 runs at a time on 8
+cores with nothing else running), close to CPU minutes. The whole `.ci/run` took 1,689 s and 172.8
+CPU-minutes (`time`, user and system).
 
-| bench | circuit | tt | ss_cold | ff_hot | runs in CI | sum | side by side with the first circuit's deck at tt |
-|---|---|---|---|---|---|---|---|
-| static | dac_core + rload, 256-code staircase | 2.7–3.7 | 2.6–2.7 | 2.5–3.2 | 10 mismatch samples a corner | 87.2 | 181 s against 163 s a run (×1.11) |
-| fullscale | dac_core + rload, two operating points | 0.1 | 0.4 | 0.2 | 1 a corner | 0.6 | |
-| func | monsteer, 36 clocks from reset | 3.0 | 2.8 (2.7 at AVDD 3.6, DVDD 1.08) | 2.7 (2.5 at AVDD 3.0, DVDD 1.32) | 5 | 13.7 | 581 s against 520 s for three runs (×1.12) |
-| sfdr23 | dac_core + rload, 132 samples, 50 ps, reltol 1e-3 | 6.0 | 5.8 | 5.7 | 1 a corner | 17.4 | 359 s against 995 s (×0.36) |
-| sfdr95 | monsteer, 135 samples, 50 ps | 14.4 | — | — | 1 (tt) | 14.4 | |
-| wakeup | dac_core + rload, 0.24 us + 1.29 us | 8.4 | 7.9 | 8.1 | 1 a corner | 24.4 | 573 s against 717 s (×0.80) |
-| pdcurrent | monsteer, 2 us at 85 C, 5 ns step | 0.7 | 0.8 | 0.7 | 1 a corner | 2.3 | 47 s against 103 s (×0.46) |
-| vloloop | bias + array, 17 sinks, AC | 0.8 | 1.2 | 1.2 | 1 a corner | 3.2 | new |
-| faults | fullscale and pdcurrent at every corner, patched | | | | 6 | 3.3 | new |
-| logic | Icarus, ctrl and the model, RTL and gate level | under 0.1 (no corners) | | | 1, and once for the ctrl fault | under 0.1 | new |
-| csarray.toml | DRC, LVS, extraction, 30 array runs, the LVS fault | | | | 1 | about 1.5 | new |
+| bench | circuit | tt | ss_cold | ff_hot | runs in CI | sum |
+|---|---|---|---|---|---|---|
+| static | dac_core + rload, 256-code staircase | 2.2–2.3 | 2.1–2.3 | 2.1–2.6 | 10 mismatch samples a corner | 67.7 |
+| fullscale | dac_core + rload, two operating points | 0.1 | 0.4 | 0.2 | 1 a corner | 0.6 |
+| func | monsteer, 36 clocks from reset | 2.9 | 2.8 (3.4 at AVDD 3.6, DVDD 1.08) | 2.8 (3.1 at AVDD 3.0, DVDD 1.32) | 5 | 15.0 |
+| sfdr23 | dac_core + rload, 132 samples, 50 ps, reltol 1e-3 | 5.3 | 4.8 | 5.1 | 1 a corner | 15.2 |
+| sfdr95 | monsteer, 135 samples, 50 ps | 15.7 | — | — | 1 (tt) | 15.7 |
+| wakeup | dac_core + rload, 0.24 us + 1.29 us | 8.1 | 8.3 | 8.3 | 1 a corner | 24.7 |
+| pdcurrent | monsteer, 2 us at 85 C, 5 ns step | 0.7 | 0.8 | 0.7 | 1 a corner | 2.3 |
+| vloloop | bias + array, 17 sinks, AC | 0.9 | 1.3 | 1.3 | 1 a corner | 3.4 |
+| model | dac_core staircase, AC and .noise, driver timing, Icarus, the sfdr23 deck again | 6.7 | 6.4 | 6.4 | 1 a corner | 19.4 |
+| modelfs | the dac_core staircase and the model's full scale | 0.4 | 0.7 | 0.5 | 1 a corner | 1.6 |
+| flow | ctrl through OpenROAD-flow-scripts, one core | 0.8 (no corners) | | | 1 | 0.8 |
+| logic | Icarus, ctrl and the model, RTL and gate level | under 0.1 (no corners) | | | 1 | under 0.1 |
+| faults | fullscale, modelfs and pdcurrent at every corner, patched, and the logic bench | | | | 10 | about 4.5 |
+| csarray.toml | DRC, LVS, extraction, 30 array runs, the LVS fault | | | | 1 | about 1.5 |
 
-The whole CI is 168 CPU-minutes against the 160 aimed at, so it stands in signoff/pending (ci_cpu).
-This machine's speed moved a lot during the day: the same circuit took 188, 211 and 235 minutes of runs
-in three earlier CI runs with other jobs beside them. The last column compares each bench with the
-first circuit's deck on its own circuit (commit 3f9fdba), run side by side at tt at the same time
-(2026-12-22 06:11–06:28, `signoff sim -j 1`). Static, with its 30 runs, is half of CI and costs 11 %
-more than the first circuit's (the 97 dummies and the extracted capacitance); a 2 ns maximum step for it
-was 3 % faster and was not taken.
+The whole CI is 172.8 CPU-minutes, inside the 200 that a 2-core machine can finish in CI's 120
+minutes, but over the 150 held for it. It stands in signoff/pending (ci_cpu). Static, with its 30
+runs, is 40 % of it, and the model bench, which runs the sfdr23 deck again, 11 %. The same benches
+took 168 CPU-minutes before the model and the flow, in the CI run of 8e92f18 on a slower day of the
+machine (static 87 minutes then, 68 now).
 
-Outside CI: drv 1–2 minutes, vlo about 15, skew about 3, vlostep under 1 and vloloop 1–2 minutes a
-corner.
+Outside CI: drv 1–2 minutes, vlo about 15, skew about 3, vlostep under 1, window about 3 a crossing,
+`make model-sweep` about 19 for the model bench and 7 for the sweep.
 
 ## Where things are
 
 - `xschem/` leaf cells (.sch, .sym); `spice/` the hand-written levels above them;
   `layout/` the array's Magic script, its picture and its source-line network;
-  `rtl/` the logic; `scripts/` its synthesis and SPICE writer.
-- `benches/` ngspice decks, one per row's bench, and `make_stimuli.py`, which writes `benches/stim/`.
-- `measure/` INL/DNL, SFDR/SNDR, sampled function, wake-up and latch timing (Python, numpy), tested by
-  `tests/`.
+  `rtl/` the logic; `scripts/` its synthesis and SPICE writer; `flow/` its OpenROAD flow.
+- `model/` the real-number model (SystemVerilog); `benches/model.tcl` its bench.
+- `benches/` ngspice decks, one per row's bench, the logic's and the model's testbenches and run
+  scripts, and `make_stimuli.py`, which writes `benches/stim/`.
+- `measure/` INL/DNL, SFDR/SNDR, sampled function, wake-up, latch timing and window, and the model's
+  parameters (Python, numpy), tested by `tests/`.
 - `signoff/` the configurations (monsteer.toml, csarray.toml; crossings/ for `make crossings`), the
   locked limits and the pending list; `tests/faults/` the planted faults.
-- `doc/` the design review, the design failures met, and the last runs' figures.
+- `doc/` the datasheet, the design review, the design failures met, and the last runs' figures.

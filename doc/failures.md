@@ -182,6 +182,8 @@ corner that showed them; all are from the schematic unless said otherwise.
   (24 % faster, but reads off by up to 0.23 LSB: not taken); `bypass=1` (1 to 7 % faster within the
   machine's spread, reads unchanged). Looser abstol and vntol gave nothing (recorded earlier).
 - **Fix:** none that keeps the rows: the figure stays in signoff/pending (ci_cpu) at 168 CPU-minutes.
+  With the model and the flow added, the CI run of 873cd45 took 172.8 CPU-minutes (static 68 of
+  them on that day's machine), over the 150 held for CI and inside the 200 of a 2-core machine.
 
 ## The flow rebuilt the launch delay as a clock tree (flow)
 - **Seen:** the tree builder stopped with ODB-0370 while it tried to rebuild clk_d through the

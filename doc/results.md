@@ -3,41 +3,47 @@
 The cells are simulated from their schematics (xschem leaf cells, the hand-written levels above, the
 synthesised logic on the kit's standard-cell netlists), and the unit array from its drawn layout,
 extracted with capacitance only ("schematic + array"). Block benches that say "schematic" ran with the
-array's schematic. No figure comes from a model yet. Each table names the command that printed it.
+array's schematic. Figures marked "model" come from the real-number model (model/monsteer.sv) with
+its parameters from block runs at the same corner. Each table names the command that printed it.
 
 ## The specification's rows (CI)
 
-Run: `bash .ci/run` on a clean clone of commit fd0e0de with an empty HOME, 2026-12-22 04:33–05:10,
-2,224 s in all (a second run on commit b020c18, 05:31–06:10, printed every figure the same); verdict SIGNOFF PASS for csarray and SIGNOFF OPEN for monsteer (the open items are the
-rows whose benches come later). An earlier run on commit 8647362 (before the wake-up's rshunt and
-shorter reference and pdcurrent's longer step) printed the same figures, except wake-up at ss_cold
-(0.141 us) and the pdcurrent figures (±2 %). Each cell is the worst over the run's points at that
-corner (10 mismatch samples for INL and DNL); everything is schematic + array.
+Run: `bash .ci/run` on a clean clone of commit 873cd45 with an empty HOME, 2026-12-22 21:34–22:02,
+1,689 s and 172.8 CPU-minutes in all; verdict SIGNOFF PASS for csarray and for monsteer. Each cell is
+the worst over the run's points at that corner (10 mismatch samples for INL and DNL). The earlier
+runs of fd0e0de, b020c18 and 8e92f18, before the model, the flow and ctrl's launch and t14 changes,
+printed the same figures except those marked †, which moved with ctrl (their earlier values in
+brackets).
 
-| row | limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| inl (LSB) | ≤ 0.7 | 0.342 | 0.377 | 0.313 |
-| dnl (LSB) | ≤ 0.5 | 0.207 | 0.230 | 0.188 |
-| sfdr23 (dBc) | ≥ 50 | 61.30 | 61.32 | 61.40 |
-| sfdr23: the ideal held vector (dBc, printed) | | 61.38 | 61.38 | 61.38 |
-| sfdr23: the DAC's own distortion (dBc, printed) | | 77.48 | 77.52 | 79.25 |
-| sfdr23's SNDR (dB, printed) | | 52.09 | 52.13 | 52.14 |
-| full_scale (mA), codes 0 and 255 | 3.8–4.2 | 4.035 / 4.035 | 4.026 / 4.026 | 4.050 / 4.050 |
-| wakeup (us) | ≤ 1 | 0.141 | 0.146 | 0.146 |
-| toggled codes after the wake-up against the reference (LSB, printed) | | 3e-7 | 7e-7 | 2e-7 |
-| pd_current at 85 C (uA) | ≤ 2 | 0.033 | 0.024 | 0.050 |
-| power (mW) | ≤ 32 | 19.10 | | |
-| sfdr95 (dBc, stretch) | ≥ 45 | 58.54 (ideal vector 58.90, own distortion 68.71, SNDR 48.71 dB) | | |
-| func_tt / func (LSB) | ≤ 1 | 0.013 | 0.015 | 0.013 |
-| vlo_stability (deg) | ≥ 45 | 61.5 | 60.7 | 61.7 |
-| latch_setup (ns) | ≥ 0.5 | 1.51 | 0.92 | 1.80 |
-| latch_hold (ns) | ≥ 0.2 | 0.61 | 1.14 | 0.33 |
-| latch_hold_fast_logic (ns), AVDD 3.0 V, DVDD 1.32 V | ≥ 0.2 | | | 0.23 |
-| latch_setup_slow_logic (ns), AVDD 3.6 V, DVDD 1.08 V | ≥ 0.5 | | 0.89 | |
-| vlo_wake (mV) | ≤ 20 | 0.005 | 0.027 | 0.002 |
-
-Not measured, and listed in signoff/pending: model_agreement and sndr_model (the model), logic_bench,
-logic_reset, flow_drc, setup_slack, hold_slack (the logic's benches and flow).
+| row | limit | tt | ss_cold | ff_hot | from |
+|---|---|---|---|---|---|
+| inl (LSB) | ≤ 0.7 | 0.342 | 0.377 | 0.313 | schematic + array |
+| dnl (LSB) | ≤ 0.5 | 0.207 | 0.230 | 0.188 | schematic + array |
+| sfdr23 (dBc) | ≥ 50 | 61.30 | 61.32 | 61.40 | schematic + array |
+| sfdr23: the ideal held vector (dBc, printed) | | 61.38 | 61.38 | 61.38 | the codes |
+| sfdr23: the DAC's own distortion (dBc, printed) | | 77.48 | 77.52 | 79.25 | schematic + array |
+| sfdr23's SNDR (dB, printed) | | 52.09 | 52.13 | 52.14 | schematic + array |
+| full_scale (mA), codes 0 and 255 | 3.8–4.2 | 4.035 | 4.026 | 4.050 | schematic + array |
+| wakeup (us) | ≤ 1 | 0.141 | 0.146 | 0.146 | schematic + array |
+| toggled codes after the wake-up against the reference (LSB, printed) | | 3e-7 | 7e-7 | 2e-7 | schematic + array |
+| pd_current at 85 C (uA) | ≤ 2 | 0.033 | 0.024 | 0.050 | schematic + array |
+| power (mW) | ≤ 32 | 19.10 | | | schematic + array |
+| sfdr95 (dBc, stretch) † | ≥ 45 | 58.63 (58.54); ideal vector 58.90, own distortion 69.13, SNDR 48.73 dB | | | schematic + array |
+| func_tt / func (LSB) | ≤ 1 | 0.013 | 0.015 | 0.013 | schematic + array |
+| vlo_stability (deg) | ≥ 45 | 61.5 | 60.7 | 61.7 | schematic + array |
+| latch_setup (ns) † | ≥ 0.5 | 1.47 (1.51) | 0.86 (0.92) | 1.79 (1.80) | schematic + array |
+| latch_hold (ns) † | ≥ 0.2 | 0.64 (0.61) | 1.18 (1.14) | 0.35 (0.33) | schematic + array |
+| latch_hold_fast_logic (ns), AVDD 3.0 V, DVDD 1.32 V † | ≥ 0.2 | | | 0.25 (0.23) | schematic + array |
+| latch_setup_slow_logic (ns), AVDD 3.6 V, DVDD 1.08 V † | ≥ 0.5 | | 0.84 (0.89) | | schematic + array |
+| vlo_wake (mV) | ≤ 20 | 0.005 | 0.027 | 0.002 | schematic + array |
+| model_agreement (dB) | ≤ 3 | 0.023 | 0.089 | 0.018 | model and schematic + array |
+| sfdr23 on the model / on the transistors (dBc, printed) | | 61.32 / 61.30 | 61.41 / 61.32 | 61.38 / 61.40 | model, schematic + array |
+| sndr_model (dB, stretch), 2,048 samples at 95.41 MHz, .noise estimate added | ≥ 47 | 47.54 | 47.55 | 47.56 | model |
+| the same without the noise estimate (dB, printed) | | 47.63 | 47.63 | 47.65 | model |
+| model_full_scale (mA) | 3.8–4.2 | 4.035 | 4.026 | 4.050 | model |
+| logic_bench (failed checks), logic_reset (unknowns) | 0 | 0, 0 | | | Icarus, RTL and Yosys netlist |
+| flow_drc (violations) | 0 | 0 | | | routed ctrl |
+| setup_slack / hold_slack (ns), slow and fast Liberty, 5 % derate | ≥ 0 | 0.043 / 0.022 | | | routed ctrl |
 
 The ideal held vector is the sfdr23 codes held for one sample each; the DAC's own distortion is the
 largest of harmonics 2 to 10 of the output less that vector, scaled and delayed to the output (measure/
@@ -45,6 +51,52 @@ sfdr.py). So the sfdr23 figure is the vector's quantisation, and the DAC's own d
 below it. The wake-up output is back at the reference level to 1e-6 LSB: once every node has settled,
 the wake-up run and the PD-low reference reach the same operating point. No bench fell back to a
 transient operating point.
+
+### The model's parameters (model bench, same CI run)
+
+Every model run takes them from its own block runs: dac_core with the extracted array, one line steered
+at a time (currents, output conductance, load), an AC and a .noise run at code 0, and a driver run for
+the switch timing.
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| full scale of the cells (mA) | 4.035 | 4.026 | 4.050 |
+| cells superposed against the measured currents (LSB) | 0.022 | 0.022 | 0.020 |
+| load per side (ohm) | 50.01 | 54.40 | 45.64 |
+| output capacitance per side, with the bench's 2 pF (pF) | 2.13 / 2.17 | 2.14 / 2.17 | 2.12 / 2.16 |
+| unary cell's largest output conductance (uS) | 0.037 | 0.036 | 0.039 |
+| unary cell's switching delay after CLK's fall (ns) | 0.83 | 1.06 | 0.71 |
+| unary cell's current rise, 10–90 % (ps) | 107 | 132 | 88 |
+| the crossing's overlap (ps) | 3.9 | 1.2 | 7.9 |
+| output noise, fs/2048 to fs/2 (uV rms) | 28.6 | 28.6 | 27.6 |
+
+### The logic's flow (flow bench, same CI run)
+
+| figure | slow (1.08 V, 125 C) | fast (1.32 V, −40 C) |
+|---|---|---|
+| setup slack (ns), 5 % derate | 0.043 | 1.262 |
+| hold slack (ns), 5 % derate | 0.954 | 0.022 |
+| T/B arrival after CLK (ns) | 1.60–2.09 | 0.67–0.87 |
+| line skew (ns) | 0.22 | 0.08 |
+
+The routed netlist holds Yosys's 94 cells by name and type, and the router reports no violation. The
+output constraints are the latches' window at ctrl's pins, from the window bench below.
+
+### The latches' window at ctrl's pins (`make window`, schematic + array)
+
+Run once on the ctrl of commit 089e3c7 (CI's 873cd45 holds it unchanged). The window is the earliest
+arrival that keeps the 0.2 ns hold margin and the latest that keeps the 0.5 ns setup margin, over
+every line and edge of the func codes, counted from CLK's rise at ctrl's pin.
+
+| crossing | earliest allowed (ns) | latest allowed (ns) | lines arrive (ns) |
+|---|---|---|---|
+| ff, −40 C, AVDD 3.0 V, DVDD 1.32 V (fast logic, slow clock driver) | 0.646 | 2.223 | 0.697–0.843 |
+| ss, 85 C, AVDD 3.6 V, DVDD 1.08 V (slow logic, fast clock driver) | 0.499 | 2.136 | 1.638–1.969 |
+
+Before ctrl's change (launch buffer buf_2, t14 on a nand2) the same crossings gave 0.645 and 2.136 ns
+with lines at 0.674–0.829 and 1.564–1.917 ns (hand runs of the same deck). D's setup and hold time at
+ctrl's pins, from `make input-timing` on the routed block of the same ctrl: setup −0.70 ns (slow) and
+−0.31 ns (fast), hold 0.99 ns (slow) and 0.42 ns (fast), with the 5 % derate.
 
 ### The drawn array alone (`signoff/csarray.toml`, same CI run)
 
@@ -63,9 +115,11 @@ The row's limit: with an endpoint fit, the INL at the middle unary step is 1.94 
 
 | fault | caught by | figure |
 |---|---|---|
-| cascode gates on VBN along every cell instance of dac_core | full_scale | 3.04 / 2.99 / 3.09 mA at tt / ss_cold / ff_hot |
+| cascode gates on VBN along every cell instance of dac_core | full_scale | 3.04 / 2.99 / 3.09 mA at tt / ss_cold / ff_hot (2.995 to 3.087 in the run of 873cd45) |
 | the pull-up's power-down switch (MPUS) left out of bias | pd_current | 1,156 / 860 / 1,508 uA at 85 C |
 | one unit's drain on its neighbour's line in the drawn array | lvs (csarray) | W = 60 and 68 um against 64 |
+| the cascode slip again, through the model (cascode_vbn_model) | model_full_scale | 2.995 to 3.087 mA over the corners |
+| line 5 of ctrl's decoder one code above its threshold | logic_bench | 568 failed checks |
 
 ## Block benches
 
@@ -184,6 +238,13 @@ func at the supply crossings of the locked corners is in CI (latch_hold_fast_log
 latch_setup_slow_logic). The array alone (csarray.toml) was not run at the passives' crossings: it holds
 no resistor, and its row is a DC current ratio.
 
+The temperature crossings of the logic (ff devices at −40 C and ss devices at 85 C) were first run
+when the flow's Liberty corners were matched to the whole circuit. `signoff sim signoff/monsteer.toml
+func --corner ff_hot --at temp=-40 --at vdd=3.0` on the ctrl before commit 089e3c7 gave a worst
+sampled error of 0.0147 LSB, latch setup 1.90 ns and hold 0.26 ns (DVDD 1.32 V), and 1.49 / 0.66 ns
+with DVDD 1.08 V. The window bench at both crossings, on the ctrl of 089e3c7, is in the table of the
+latches' window above.
+
 ## Run settings compared once at tt
 
 | bench | setting in CI | compared with | figure, CI setting | figure, comparison |
@@ -201,7 +262,8 @@ no resistor, and its row is a DC current ratio.
 
 ## CPU time
 
-The README's CPU table gives every run's minutes in the CI run of 8e92f18 (06:29–06:58, nothing else
-running: 1,735 s and 168 CPU-minutes for the whole `.ci/run`, the same figures as above) and the
-side-by-side run of each bench against the first circuit's deck at tt. Earlier CI runs of the same
-circuit with other jobs beside them took 188 (8647362), 211 (fd0e0de) and 235 (b020c18) minutes of runs.
+The README's CPU table gives every run's minutes in the CI run of 873cd45 (21:34–22:02, nothing else
+running: 1,689 s and 172.8 CPU-minutes for the whole `.ci/run`). Before the model and the flow, the CI
+run of 8e92f18 took 1,735 s and 168 CPU-minutes on a slower day of the machine (static alone took 87
+minutes then and 68 now), and earlier runs of that circuit with other jobs beside them 188 (8647362),
+211 (fd0e0de) and 235 (b020c18) minutes of runs.
