@@ -14,15 +14,20 @@ from . import MeasureError
 from . import wave
 
 
-def margins(t, ck, data):
-    """Return (setup, hold) in seconds, the worst over every transition of every data column."""
+def latch_clock(t, ck):
+    """CK's edges, whether each rises, and its first rise; refused under a 1 V swing."""
     lo, hi = float(np.min(ck)), float(np.max(ck))
     if hi - lo < 1.0:
         raise MeasureError(f"CK swings only {hi - lo:.3g} V: no latch clock in the record")
     edges, rising = wave.crossings(t, ck, 0.5 * (lo + hi))
     if not np.any(rising):
         raise MeasureError("CK never rises in the record")
-    first_rise = edges[np.argmax(rising)]
+    return edges, rising, edges[np.argmax(rising)]
+
+
+def margins(t, ck, data):
+    """Return (setup, hold) in seconds, the worst over every transition of every data column."""
+    edges, rising, first_rise = latch_clock(t, ck)
     setups, holds = [], []
     for j, d in enumerate(data.T):
         dlo, dhi = float(np.min(d)), float(np.max(d))
@@ -61,13 +66,7 @@ def window(t, clk, ck, pins, latched, hold=0.2e-9, setup=0.5e-9):
     setup margin, and the earliest and latest arrivals seen.
     """
     clock_rises = wave.rising_edges(t, clk, "CLK")
-    lo, hi = float(np.min(ck)), float(np.max(ck))
-    if hi - lo < 1.0:
-        raise MeasureError(f"CK swings only {hi - lo:.3g} V: no latch clock in the record")
-    edges, rising = wave.crossings(t, ck, 0.5 * (lo + hi))
-    if not np.any(rising):
-        raise MeasureError("CK never rises in the record")
-    first_rise = edges[np.argmax(rising)]
+    edges, rising, first_rise = latch_clock(t, ck)
     pin_level = 0.5 * (float(np.min(clk)) + float(np.max(clk)))
     early, late, arrivals = [], [], []
     for j in range(pins.shape[1]):
