@@ -89,11 +89,11 @@ block runs at the same corner. Mismatch rows take the worst of 10 fixed-seed sam
 | logic bench, failed checks | every code and a random sequence | 0 | 0 | | | Icarus, RTL and gate level |
 | unknown outputs after reset | | 0 | 0 | | | Icarus, RTL and gate level |
 | ctrl routed: violations | kit's OpenROAD flow | 0 | 0 | | | routed ctrl |
-| ctrl routed: setup and hold slack | slow and fast Liberty, 5 % derate | ≥ 0 ns | 0.043 / 0.022 | | | routed ctrl, parasitics extracted |
+| ctrl routed: setup and hold slack | slow and fast Liberty, 5 % derate | ≥ 0 ns | setup 0.043 (slow), hold 0.022 (fast) | | | routed ctrl, parasitics extracted |
 | array size | | | 101.65 × 168.27 um | | | drawn |
 
 All rows come from the CI run of commit 873cd45 (`bash .ci/run` on a clean clone with an empty HOME,
-2026-12-22 21:34–22:02). The drawn array also passes the kit's DRC with no error and matches its
+2026-12-22 21:34–22:02; the run of c7d55a9 printed the same figures). The drawn array also passes the kit's DRC with no error and matches its
 schematic in LVS. The 23.4 MHz figure is set by the record's own quantisation (the ideal codes give
 61.38 dBc), so the DAC's own distortion is given beside it. The transistor SNDR figures are noiseless,
 because ngspice's devices are silent in transient. The model's near-Nyquist SNDR adds the output noise

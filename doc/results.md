@@ -9,7 +9,8 @@ its parameters from block runs at the same corner. Each table names the command 
 ## The specification's rows (CI)
 
 Run: `bash .ci/run` on a clean clone of commit 873cd45 with an empty HOME, 2026-12-22 21:34–22:02,
-1,689 s and 172.8 CPU-minutes in all; verdict SIGNOFF PASS for csarray and for monsteer. Each cell is
+1,689 s and 172.8 CPU-minutes in all; verdict SIGNOFF PASS for csarray and for monsteer. A second run, of commit
+c7d55a9 (22:10–22:36, 1,542 s, 161.8 CPU-minutes), printed every figure the same. Each cell is
 the worst over the run's points at that corner (10 mismatch samples for INL and DNL). The earlier
 runs of fd0e0de, b020c18 and 8e92f18, before the model, the flow and ctrl's launch and t14 changes,
 printed the same figures except those marked †, which moved with ctrl (their earlier values in
@@ -263,7 +264,8 @@ latches' window above.
 ## CPU time
 
 The README's CPU table gives every run's minutes in the CI run of 873cd45 (21:34–22:02, nothing else
-running: 1,689 s and 172.8 CPU-minutes for the whole `.ci/run`). Before the model and the flow, the CI
+running: 1,689 s and 172.8 CPU-minutes for the whole `.ci/run`; 1,542 s and 161.8 for the run of
+c7d55a9). Before the model and the flow, the CI
 run of 8e92f18 took 1,735 s and 168 CPU-minutes on a slower day of the machine (static alone took 87
 minutes then and 68 now), and earlier runs of that circuit with other jobs beside them 188 (8647362),
 211 (fd0e0de) and 235 (b020c18) minutes of runs.
