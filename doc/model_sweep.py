@@ -27,13 +27,6 @@ def simulate(image, params, codes, folder, name):
     return wave
 
 
-def noise_of(run):
-    words = (run / "model_noise.txt").read_text().split()
-    if len(words) != 2 or words[0] != "noise_v":
-        sys.exit(f"model_sweep: {run / 'model_noise.txt'} holds no noise_v")
-    return float(words[1])
-
-
 def main():
     p = argparse.ArgumentParser()
     p.add_argument("runs", help="the model bench's spec folder (one subfolder a corner)")
@@ -55,20 +48,16 @@ def main():
             params = run / "model_params.txt"
             if not params.exists():
                 sys.exit(f"model_sweep: no {params}")
-            noise = noise_of(run)
+            noise = model.one_number(run / "model_noise.txt", "noise_v", "noise file")
             for k in BINS:
-                tone = tone_codes(N, k)
-                codes = [int(tone[j % N]) for j in range(-model.LEAD_IN, N)]
-                wave = simulate(image, params, codes, folder, f"{corner}_{k}")
+                wave = simulate(image, params, model.tone_record(N, k), folder, f"{corner}_{k}")
                 fin = k * FS / N
                 r = model.sndr_with_noise(str(wave), FS, N, fin, T0, noise)
                 rows.append((corner, fin, r["sfdr_dbc"], r["sndr_db"], r["sndr_noiseless_db"]))
 
             # the sfdr95 bench's vector on the model (its first code follows ctrl's reset)
-            tone = tone_codes(128, 61)
-            codes = [int(tone[j % 128]) for j in range(-model.LEAD_IN, 128)]
-            wave = simulate(image, params, codes, folder, f"{corner}_95")
-            check[corner] = sfdr.run(str(wave), FS, 128, 95.3125e6, T0, 16, tone)
+            wave = simulate(image, params, model.tone_record(128, 61), folder, f"{corner}_95")
+            check[corner] = sfdr.run(str(wave), FS, 128, 95.3125e6, T0, 16, tone_codes(128, 61))
 
     transistor_run = pathlib.Path(a.sfdr95)
     transistor = sfdr.run(str(transistor_run / "sfdr95.txt"), FS, 128, 95.3125e6,

@@ -172,29 +172,15 @@ def cells(path, ac_path):
 # ---- TIMING
 
 def crossing_times(t, x, level, rising):
-    above = x >= level
-    idx = np.nonzero(above[:-1] != above[1:])[0]
-    if rising:
-        idx = idx[above[idx + 1]]
-    else:
-        idx = idx[~above[idx + 1]]
-    frac = (level - x[idx]) / (x[idx + 1] - x[idx])
-    return t[idx] + frac * (t[idx + 1] - t[idx])
-
-
-def mean_over(t, y, start, stop):
-    inside = (t >= start) & (t <= stop)
-    if np.count_nonzero(inside) < 2:
-        raise MeasureError(f"fewer than two points between {start:.4g} and {stop:.4g} s")
-    tt, yy = t[inside], y[inside]
-    return float(np.sum((yy[1:] + yy[:-1]) * np.diff(tt)) / 2 / (tt[-1] - tt[0]))
+    times, up = wave.crossings(t, x, level)
+    return times[up] if rising else times[~up]
 
 
 def edge(t, i, t_fall, turning_on, name):
     """(delay, 10-90 % time) of one side's current at the CLK fall t_fall (s)."""
     start, stop = t_fall - PRE, t_fall + SPAN
-    i0 = mean_over(t, i, start, t_fall)
-    i1 = mean_over(t, i, stop - TAIL, stop)
+    i0 = wave.mean_over(t, i, start, t_fall)
+    i1 = wave.mean_over(t, i, stop - TAIL, stop)
     step = i1 - i0
     if not (step > 0 if turning_on else step < 0):
         raise MeasureError(f"{name} steps by {step:.4g} A at the CLK fall at {t_fall * 1e9:.3f} ns, "
@@ -283,6 +269,12 @@ def params(cells_path, ac_path, timing_path, out):
 LEAD_IN = 4
 
 
+def tone_record(n, k):
+    """measure.stimulus's tone of n samples at bin k, with its last LEAD_IN codes ahead of it."""
+    tone = stimulus.tone_codes(n, k)
+    return [int(tone[j % n]) for j in range(-LEAD_IN, n)]
+
+
 def write_codes(path, n=None, k=None, levels=False):
     """A tone record's codes (measure.stimulus, LEAD_IN samples ahead), or 0 and 255 held."""
     if levels:
@@ -291,11 +283,11 @@ def write_codes(path, n=None, k=None, levels=False):
         if n is None or k is None:
             raise MeasureError("a tone record needs --n and --bin")
         sfdr.tone_bin(1.0, n, k / n)
-        tone = stimulus.tone_codes(n, k)
-        codes = [int(tone[j % n]) for j in range(-LEAD_IN, n)]
+        codes = tone_record(n, k)
     with open(path, "w") as f:
         f.write("\n".join(str(c) for c in codes) + "\n")
     return {"codes": len(codes)}
+
 
 def full_scale(path):
     """ifs_ma from the model's levels file: 'code iop ion' lines (A) for codes 0 and 255."""

@@ -38,29 +38,18 @@ def columns(path, what):
     return data, index, cells
 
 
-def area(t, y):
-    return float(np.sum((y[1:] + y[:-1]) * np.diff(t)) / 2)
-
-
-def mean_over(t, y, start, stop):
-    inside = (t >= start) & (t <= stop)
-    if np.count_nonzero(inside) < 2:
-        raise MeasureError(f"fewer than two points between {start:.4g} and {stop:.4g} s")
-    return area(t[inside], y[inside]) / (t[inside][-1] - t[inside][0])
-
-
 def integral(t, y, start, stop):
     inside = (t > start) & (t < stop)
     tt = np.concatenate(([start], t[inside], [stop]))
     yy = np.concatenate(([np.interp(start, t, y)], y[inside], [np.interp(stop, t, y)]))
-    return area(tt, yy)
+    return wave.area(tt, yy)
 
 
 def switching_instant(t, i, t_fall, name):
     """(t_sw, step) of one cell's net current i at the CLK fall t_fall."""
     start, stop = t_fall - PRE, t_fall + SPAN
-    i0 = mean_over(t, i, start, t_fall + LEAD)
-    i1 = mean_over(t, i, stop - TAIL, stop)
+    i0 = wave.mean_over(t, i, start, t_fall + LEAD)
+    i1 = wave.mean_over(t, i, stop - TAIL, stop)
     step = i1 - i0
     if step == 0.0:
         raise MeasureError(f"{name} does not switch at the CLK fall at {t_fall * 1e9:.3f} ns")

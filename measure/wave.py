@@ -66,3 +66,16 @@ def rising_edges(t, v, what="clock"):
         raise MeasureError(f"{what} swings only {hi - lo:.3g} V: no clock in the record")
     times, rising = crossings(t, v, 0.5 * (lo + hi))
     return times[rising]
+
+
+def area(t, y):
+    """Trapezoidal integral of y over the whole of t."""
+    return float(np.sum((y[1:] + y[:-1]) * np.diff(t)) / 2)
+
+
+def mean_over(t, y, start, stop):
+    """Mean of y over the points of t within start .. stop, refused with fewer than two."""
+    inside = (t >= start) & (t <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError(f"fewer than two points between {start:.4g} and {stop:.4g} s")
+    return area(t[inside], y[inside]) / (t[inside][-1] - t[inside][0])
