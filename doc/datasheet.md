@@ -144,6 +144,5 @@ the wakeup row.
 `make plots` (doc/plots.py) draws the transistor curves from the CI run's folders: INL and DNL, both
 spectra, the wake-up and the whole circuit, all schematic cells with the extracted array. The curve
 against frequency is the model at each corner (`make model-sweep`, doc/model_sweep.md), 1,024 coherent
-samples a point. Its 95.3125 MHz point on the sfdr95 vector gives 58.76 dBc against 58.54 dBc from the
-transistors at tt (`make model-sweep` with the ctrl before commit 089e3c7; CI's sfdr95 of 873cd45
-prints 58.63 dBc).
+samples a point, from the model runs of CI's run of c7d55a9. Its 95.3125 MHz point on the sfdr95 vector
+gives 58.76 dBc against 58.63 dBc from the transistors at tt in the same CI run.
