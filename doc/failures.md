@@ -215,3 +215,22 @@ corner that showed them; all are from the schematic unless said otherwise.
   of its nand4. T[14]'s second level is now an inverter, and the slack is +0.043/+0.022 ns
   (`make flow`). A buf_1 in the row buffers also met the flow (+0.016/+0.010 ns) but slowed the
   pins' edges, which took 0.09 ns off the window's late bound, so it was not kept.
+
+## Output conductance swamped by drift (model_cells bench)
+- **Seen:** the first staircase gave the cells' output conductance as ±2e-8 S, with a trend across
+  the lines.
+- **Cause:** each conductance came from two steps 76 ns apart, and the lines' currents drift by a few
+  nA over the run, which is as large as the conductance's own step.
+- **Fix:** each line's two steps are adjacent (benches/stim/model_cells.inc).
+
+## Slow near-Nyquist record on the model (model)
+- **Seen:** the 2,048-sample record took 45 to 80 s in Icarus.
+- **Cause:** every cell was stepped every 12.5 ps, whether it switched or not.
+- **Fix:** only the cells still ramping are stepped, at 25 ps, which moved the sfdr23 record's SFDR
+  by 0.002 dB against 6.25 ps.
+
+## Icarus traps in the model (model)
+- **Seen:** compile errors on the names `step` and `before`, and a run-time failure of a `case` on a
+  string in vvp.
+- **Cause:** both names are keywords in Icarus, and vvp does not handle `case` on a string.
+- **Fix:** other names, and an if/else chain on the parameter file's keys.
