@@ -160,8 +160,8 @@ Tools it needs, all found on PATH:
 Each run is one process on one core (ngspice with one thread). The columns are the minutes from each
 run's start to its end in the CI run of commit 873cd45 (2026-12-22 21:34–22:02, 8 runs at a time on 8
 cores with nothing else running), close to CPU minutes. The whole `.ci/run` took 1,689 s and 172.8
-CPU-minutes (`time`, user and system). A second CI run, of c7d55a9 (22:10–22:36), printed the same
-figures in 1,542 s and 161.8 CPU-minutes.
+CPU-minutes (`time`, user and system). Later CI runs printed the same figures: c7d55a9 (22:10–22:36)
+in 1,542 s and 161.8 CPU-minutes, and eb1303c (22:55–23:21) in 1,537 s and 158.0.
 
 | bench | circuit | tt | ss_cold | ff_hot | runs in CI | sum |
 |---|---|---|---|---|---|---|
@@ -180,7 +180,7 @@ figures in 1,542 s and 161.8 CPU-minutes.
 | faults | fullscale, modelfs and pdcurrent at every corner, patched, and the logic bench | | | | 10 | about 4.5 |
 | csarray.toml | DRC, LVS, extraction, 30 array runs, the LVS fault | | | | 1 | about 1.5 |
 
-The whole CI is 162 to 173 CPU-minutes, inside the 200 that a 2-core machine can finish in CI's 120
+The whole CI is 158 to 173 CPU-minutes, inside the 200 that a 2-core machine can finish in CI's 120
 minutes, but over the 150 held for it. It stands in signoff/pending (ci_cpu). Static, with its 30
 runs, is 40 % of it, and the model bench, which runs the sfdr23 deck again, 11 %. The same benches
 took 168 CPU-minutes before the model and the flow, in the CI run of 8e92f18 on a slower day of the
