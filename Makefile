@@ -12,7 +12,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all setup netlists stimuli layout layout-png rnet test pytest signoff flow blocks skew sfdr95-corners step-check vlostep window input-timing crossings plots model-sweep clean
-all: setup netlists stimuli
+all: setup netlists stimuli layout
 	signoff sim signoff/monsteer.toml func --corner tt
 
 netlists: $(NETLISTS)
@@ -34,14 +34,30 @@ xschem/csarray.sch: xschem/gen_csarray.py
 
 include rtl/ctrl.mk
 
-# the drawn array: Magic runs the script in build/layout and writes csarray.mag (flat) there
+# DRAWN BLOCKS
+# One Magic script a block, run in build/layout; each writes its flat top cells there (csarray.mag,
+# swdrv.mag, ...) and names its own intermediate cells, so the scripts can run side by side.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-layout: build/layout/csarray.mag
+CELLSW_CELLS := cellsw cellsw8 cellsw4 cellsw2 cellsw1
+LAYOUTS := build/layout/csarray.mag build/layout/swdrv.mag build/layout/clkdrv.mag $(CELLSW_CELLS:%=build/layout/%.mag)
+layout: $(LAYOUTS)
+
+# $(1): the script's name; $(2): the cells it writes
+define draw
+	@mkdir -p build/layout
+	@rm -f $(2:%=build/layout/%.mag)
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$(1).tcl < /dev/null > $(1).magic.log 2>&1
+	@for cell in $(2); do test -s build/layout/$$cell.mag || { cat build/layout/$(1).magic.log; echo "layout/$(1).tcl wrote no $$cell.mag"; exit 1; }; done
+endef
+
 build/layout/csarray.mag: layout/csarray.tcl
-	@mkdir -p $(@D)
-	@rm -f $(@D)/*.mag
-	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/csarray.tcl < /dev/null > csarray.magic.log 2>&1
-	@test -s $@ || { cat $(@D)/csarray.magic.log; exit 1; }
+	$(call draw,csarray,csarray)
+build/layout/swdrv.mag: layout/swdrv.tcl
+	$(call draw,swdrv,swdrv)
+build/layout/clkdrv.mag: layout/clkdrv.tcl
+	$(call draw,clkdrv,clkdrv)
+$(CELLSW_CELLS:%=build/layout/%.mag) &: layout/cellsw.tcl
+	$(call draw,cellsw,$(CELLSW_CELLS))
 
 # the array with its AVSS source-line network, and without it, from Magic's extraction
 rnet: build/layout/csarray.mag layout/csarray_rnet.py
