@@ -154,9 +154,29 @@ X18 avdd 0 dvdd 0 vlo ck ckb d18 gp18 gn18 swdrv
 XC18 0 vcas s18 gp18 gn18 avdd avdd cellsw
 XU18 s18 vbn 0 0 sg13_hv_nmos w=2u l=4u ng=1
 
-.save v(clk) v(ck) v(ckb) v(gp0) v(gn0) v(xc0.cn) v(s0) v(iop) v(ion) v(vlo) v(avdd) v(dvdd) v(gp1) v(gn1) v(gp2) v(gn2) v(gp3) v(gn3) v(gp4) v(gn4) v(gp5) v(gn5) v(gp6) v(gn6) v(gp7) v(gn7) v(gp8) v(gn8) v(gp9) v(gn9) v(gp10) v(gn10) v(gp11) v(gn11) v(gp12) v(gn12) v(gp13) v(gn13) v(gp14) v(gn14) v(gp15) v(gn15) v(gp16) v(gn16) v(gp17) v(gn17) v(gp18) v(gn18) i(vzp)
-.save @n.x0.xmdp.nsg13_hv_pmos[vgs]
-.save @n.x0.xmdp.nsg13_hv_pmos[vth]
+.save v(clk) v(ck) v(ckb) v(gp0) v(gn0) v(x0.bp) v(xc0.cn) v(s0) v(iop) v(ion) v(vlo) v(avdd) v(dvdd) v(gp1) v(gn1) v(gp2) v(gn2) v(gp3) v(gn3) v(gp4) v(gn4) v(gp5) v(gn5) v(gp6) v(gn6) v(gp7) v(gn7) v(gp8) v(gn8) v(gp9) v(gn9) v(gp10) v(gn10) v(gp11) v(gn11) v(gp12) v(gn12) v(gp13) v(gn13) v(gp14) v(gn14) v(gp15) v(gn15) v(gp16) v(gn16) v(gp17) v(gn17) v(gp18) v(gn18) i(vzp)
+
+* REPLICAS AT THE DRAWN CELLS' VOLTAGES
+* Extraction renames the devices inside swdrv and cellsw, so the margins are read from bench copies
+* of MDP (GP's pull-down), MCAS and MSP held at the voltages of the nets around them. Their sizes
+* follow xschem/swdrv.sch and xschem/cellsw.sch. A net that the extraction lost would leave a copy
+* at 0 V, so the control section stops the run unless each copy sees its real operating point.
+Erdp_g rdp_g 0 x0.bp 0 1
+Erdp_s rdp_s 0 gp0 0 1
+Erdp_d rdp_d 0 vlo 0 1
+Erdp_b rdp_b 0 avdd 0 1
+XRDP rdp_d rdp_g rdp_s rdp_b sg13_hv_pmos w=4u l=0.4u ng=1
+Ercas_d rcas_d 0 xc0.cn 0 1
+Ercas_g rcas_g 0 vcas 0 1
+Ercas_s rcas_s 0 s0 0 1
+XRCAS rcas_d rcas_g rcas_s 0 sg13_hv_nmos w=40u l=0.5u ng=4
+Ersw_d rsw_d 0 iop 0 1
+Ersw_g rsw_g 0 gp0 0 1
+Ersw_s rsw_s 0 xc0.cn 0 1
+XRSW rsw_d rsw_g rsw_s 0 sg13_hv_nmos w=10u l=0.45u ng=2
+
+.save @n.xrdp.nsg13_hv_pmos[vgs]
+.save @n.xrdp.nsg13_hv_pmos[vth]
 .control
 * OUTPUT IMPEDANCE
 * unary cell at IOP, switch on (D of driver 0 starts high)
@@ -173,8 +193,15 @@ let op_cn_v = v(xc0.cn)
 let op_s_v = v(s0)
 let op_iop_v = v(iop)
 let m_unit_v = @n.xu0_0.nsg13_hv_nmos[vds] - @n.xu0_0.nsg13_hv_nmos[vdss]
-let m_cas_v = @n.xc0.xmcas.nsg13_hv_nmos[vds] - @n.xc0.xmcas.nsg13_hv_nmos[vdss]
-let m_sw_v = @n.xc0.xmsp.nsg13_hv_nmos[vds] - @n.xc0.xmsp.nsg13_hv_nmos[vdss]
+* the copies carry the unit cell's 250 uA only where they sit at the cell's real nets
+let x_ids_cas = abs(@n.xrcas.nsg13_hv_nmos[ids])
+let x_ids_sw = abs(@n.xrsw.nsg13_hv_nmos[ids])
+if (x_ids_cas < 100e-6) | (x_ids_sw < 100e-6)
+  echo "drv: the cascode or switch copy carries no cell current: xc0.cn not found in the netlist"
+  quit 1
+end
+let m_cas_v = @n.xrcas.nsg13_hv_nmos[vds] - @n.xrcas.nsg13_hv_nmos[vdss]
+let m_sw_v = @n.xrsw.nsg13_hv_nmos[vds] - @n.xrsw.nsg13_hv_nmos[vdss]
 let vdss_unit_v = @n.xu0_0.nsg13_hv_nmos[vdss]
 print op_cn_v op_s_v op_iop_v m_unit_v m_cas_v m_sw_v vdss_unit_v
 
@@ -203,10 +230,16 @@ let tfall_gn_ps = (x_gn10 - x_gn90)*1e12
 
 * Overdrive |VGS| - VTH of MDP, the GP pull-down, once GP has fallen by 10 % of its swing and at
 * 5.8 ns, when GP has settled at VLO (largest V_SB).
-meas tran x_vgs find @n.x0.xmdp.nsg13_hv_pmos[vgs] at=$&x_gp90
-meas tran x_vth find @n.x0.xmdp.nsg13_hv_pmos[vth] at=$&x_gp90
-meas tran x_evgs find @n.x0.xmdp.nsg13_hv_pmos[vgs] at=5.8n
-meas tran x_evth find @n.x0.xmdp.nsg13_hv_pmos[vth] at=5.8n
+meas tran x_bp_hi max v(x0.bp) from=3n to=10.9n
+meas tran x_bp_lo min v(x0.bp) from=3n to=10.9n
+if (x_bp_hi - x_bp_lo) < 0.5*x_vhi
+  echo "drv: x0.bp does not swing: the net is not in the netlist"
+  quit 1
+end
+meas tran x_vgs find @n.xrdp.nsg13_hv_pmos[vgs] at=$&x_gp90
+meas tran x_vth find @n.xrdp.nsg13_hv_pmos[vth] at=$&x_gp90
+meas tran x_evgs find @n.xrdp.nsg13_hv_pmos[vgs] at=5.8n
+meas tran x_evth find @n.xrdp.nsg13_hv_pmos[vth] at=5.8n
 let ovd_pd_v = abs(x_vgs) - abs(x_vth)
 let ovd_pd_end_v = abs(x_evgs) - abs(x_evth)
 

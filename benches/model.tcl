@@ -144,6 +144,14 @@ set transistor [measure "transistor sfdr23" sfdr23.log sfdr $run/sfdr23.txt --fi
 set delta [expr {abs([dict get $model23 sfdr_dbc] - [dict get $transistor sfdr_dbc])}]
 puts [format "sfdr23_delta_db = %.4f" $delta]
 puts "sndr_db = [dict get $nyquist sndr_db]"
+
+# The agreement row reads SFDR, which the record's quantisation sets at 23.4375 MHz, so the own
+# distortion of each (harmonics of the output less the ideal held codes) is printed beside it.
+set dist_model [dict get $model23 dist_dbc]
+set dist_transistor [dict get $transistor dist_dbc]
+puts "dist23_model_dbc = $dist_model"
+puts "dist23_transistor_dbc = $dist_transistor"
+puts [format "dist23_delta_db = %.4f" [expr {$dist_model - $dist_transistor}]]
 puts "sfdr23_model_dbc = [dict get $model23 sfdr_dbc]"
 puts "sfdr23_transistor_dbc = [dict get $transistor sfdr_dbc]"
 puts "sndr23_model_db = [dict get $model23 sndr_db]"
