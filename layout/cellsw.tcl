@@ -178,8 +178,7 @@ proc draw_cell {cell sizes} {
     set sw [channel_width 0.45 $sw_nf]
     set px0 [expr {$pair_x - $sw / 2}]
     lassign [place ${cell}_msw $sw_channel 0.45 $sw_nf $px0 $pair_bottom] msp_columns pb pt
-    lassign [place ${cell}_msw $sw_channel 0.45 $sw_nf [expr {[mirror $pair_x] - $sw / 2}] $pair_bottom h] msn_columns
-    set msn_columns [lsort -real -decreasing $msn_columns]
+    place ${cell}_msw $sw_channel 0.45 $sw_nf [expr {[mirror $pair_x] - $sw / 2}] $pair_bottom h
 
     # drain on the centre column of two fingers, else on the outer one
     if {$sw_nf == 2} {
@@ -240,7 +239,7 @@ proc draw_cell {cell sizes} {
             via23 $x $avss_y
         }
         set load_via [expr {$lt + 0.7}]
-        foreach x [list $load_x [mirror $load_x]] side [list -1 1] {
+        foreach x [list $load_x [mirror $load_x]] {
             set gx [expr {$x == $load_x ? $pair_x : [mirror $pair_x]}]
             rect metal1 [expr {$x - 0.225}] [expr {$lt + 0.14}] [expr {$x + 0.225}] [expr {$lt + 0.30}]
             rect metal1 [expr {$x - 0.1}] [expr {$lt + 0.14}] [expr {$x + 0.1}] $load_via

@@ -234,3 +234,22 @@ corner that showed them; all are from the schematic unless said otherwise.
   string in vvp.
 - **Cause:** both names are keywords in Icarus, and vvp does not handle `case` on a string.
 - **Fix:** other names, and an if/else chain on the parameter file's keys.
+
+# cellsw
+
+## Devices drawn twice on a second build (cellsw layout)
+- **Seen:** the first build of layout/cellsw.tcl matched in LVS, the second gave each gate load as
+  W=4.77 L=0.56 where the schematic has 4.5/0.45.
+- **Cause:** Magic's `load` reads a cell that is already on disk, so the script's device and
+  hierarchy cells from the previous run were painted over and placed again.
+- **Fix:** the script deletes its own intermediate cells before it loads them. Two builds in a row
+  now give the same cells and pass LVS.
+
+## Metal2 area and spacing at the vias (cellsw layout)
+- **Seen:** the kit's DRC reported M2.d (area under 0.144 um²) at every via stack and at the
+  0.63 um switch's drain column of cellsw1, and M2.b between the substrate tap's via stacks and the
+  gate loads' columns in the binary cells.
+- **Cause:** a 0.36 um square pad has 0.13 um², the short drain column alone only 0.12 um², and
+  the via2 pads on the load columns came within 0.19 um of the tap's pads.
+- **Fix:** 0.4 um pads, the drain column's Metal2 lengthened beside the gate contacts, and the gate
+  loads moved to x = 2.2 and 9.8.
