@@ -9,8 +9,7 @@ RLO vlos vlo 20
 XCLO vlo 0 cap_cmim w=183u l=183u
 
 * CLOCK AND DATA
-* CK at AVDD levels with 100 ps edges through 200 ohm, about clkdrv's output stage; CKB its
-* complement. The latch is transparent while CK is low, so the cell switches on CK's falls at 3.5 ns
+* CK at AVDD levels with 100 ps edges through 200 ohm, CKB its complement. The latch is transparent while CK is low, so the cell switches on CK's falls at 3.5 ns
 * and 8.5 ns. D (DVDD levels, 1.5 k) starts high, falls at 1.7 ns and rises at 6.7 ns.
 VCK cks 0 pwl(0 0 0.95n 0 1.05n {vdd} 3.45n {vdd} 3.55n 0 5.95n 0 6.05n {vdd} 8.45n {vdd} 8.55n 0)
 VCKB ckbs 0 pwl(0 {vdd} 0.95n {vdd} 1.05n 0 3.45n 0 3.55n {vdd} 5.95n {vdd} 6.05n 0 8.45n 0 8.55n {vdd})
@@ -24,8 +23,8 @@ Xdut avdd 0 dvdd 0 vlo ck ckb d gp gn swdrv
 
 * SWITCH PAIR AND ITS LOAD
 * The pair and cascode as in cellsw, fed by 16 units mirrored from a diode unit (250 uA), into
-* rppd 50 ohm || 50 ohm + 2 pF per side. Each gate line gets 2 fF for its Metal2 inside the switch
-* cell, from the swdrv pins at the cell's top edge down to the pair's gates.
+* rppd 50 ohm || 50 ohm + 2 pF per side. Each gate line gets an estimated 2 fF for its Metal2 inside
+* the switch cell, from the pins at the cell's top edge down to the pair's gates.
 XWGP gp 0 cparasitic c=2f
 XWGN gn 0 cparasitic c=2f
 XMSP iop gp cn 0 sg13_hv_nmos w=10u l=0.45u ng=2

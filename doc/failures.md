@@ -234,3 +234,31 @@ corner that showed them; all are from the schematic unless said otherwise.
   string in vvp.
 - **Cause:** both names are keywords in Icarus, and vvp does not handle `case` on a string.
 - **Fix:** other names, and an if/else chain on the parameter file's keys.
+
+## swdrv
+
+### Gate vias of the narrow generators (swdrv layout)
+- **Seen:** Magic's DRC found Metal2 and Via1 spacing errors at the gates of MI1P, MI1N and the
+  0.35 um level-shifter PMOS.
+- **Cause:** for the thin-oxide devices and the 0.35 um finger, the generator puts the gate's Via1
+  and Metal2 pad 0.11 um from the source and drain Metal2.
+- **Fix:** those devices are drawn without the gate via; the script stretches the gate contact's
+  Metal1 outwards by 0.45 um and puts the Via1 at its end.
+
+### Devices off their rows (swdrv layout)
+- **Seen:** vias and stubs of the first drawing missed the strips of the smaller devices.
+- **Cause:** with the gate contact on one side only, the generator centres the whole drawing, so the
+  channel sits 0.095 um away from the contact's side.
+- **Fix:** each instance is placed 0.095 um the other way.
+
+### Cells of an earlier run drawn over (swdrv layout)
+- **Seen:** a second run of layout/swdrv.tcl gave doubled devices and new DRC errors.
+- **Cause:** `load` reads the device cells that the last run left in build/layout, and the
+  generators paint on top of them.
+- **Fix:** every cell is emptied after it is loaded.
+
+### Minimum areas and a shared track (swdrv layout)
+- **Seen:** Metal1 and Metal2 minimum-area errors on the 0.35 um PMOS, the 0.5 um latch NMOS and
+  MCK's gate pads, and Via2 spacing where MBPP's gate and MQN2's drain meet the qb track 0.3 um apart.
+- **Fix:** short strips and pads grow away from their gates, and the two stubs on qb (and their
+  mirror images on q) share one Metal2 patch and one via.
