@@ -11,7 +11,7 @@ STIMULI := benches/stim/func.inc benches/stim/func_codes.txt benches/stim/sfdr23
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup netlists stimuli layout layout-png rnet test pytest signoff flow blocks skew sfdr95-corners step-check vlostep window input-timing crossings plots model-sweep clean
+.PHONY: all setup netlists stimuli layout layout-png cellrow-png rnet test pytest signoff flow blocks skew sfdr95-corners step-check vlostep window input-timing crossings plots model-sweep clean
 all: setup netlists stimuli layout
 	signoff sim signoff/monsteer.toml func --corner tt
 
@@ -70,7 +70,13 @@ PYTHON_EXE ?= $(PYTHON)
 layout-png: build/layout/csarray.mag
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/csarray_gds.tcl < /dev/null > csarray.gds.log 2>&1
 	@test -s build/layout/csarray.gds || { cat build/layout/csarray.gds.log; exit 1; }
-	$(PYTHON_EXE) layout/csarray_png.py build/layout/csarray.gds doc/csarray.png
+	$(PYTHON_EXE) layout/layout_png.py build/layout/csarray.gds doc/csarray.png
+
+# one driver on its switch cell, as the cell row places them (doc/cellrow.png)
+cellrow-png: build/layout/swdrv.mag build/layout/cellsw.mag
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/cellrow_gds.tcl < /dev/null > cellrow.gds.log 2>&1
+	@test -s build/layout/cellrow_column.gds || { cat build/layout/cellrow.gds.log; exit 1; }
+	$(PYTHON_EXE) layout/layout_png.py build/layout/cellrow_column.gds doc/cellrow.png
 
 $(STIMULI) &: benches/make_stimuli.py measure/stimulus.py measure/model.py
 	$(PYTHON) benches/make_stimuli.py

@@ -25,8 +25,9 @@ XUD vbn vbn 0 0 sg13_hv_nmos w=2u l=4u ng=1
 VCLK clks 0 pulse(0 {dvdd} 0.95n 100p 100p 2.4n 5n)
 RCLK clks clk 300
 XCD avdd 0 dvdd 0 clk ck ckb clkdrv
-XWCK ck 0 cparasitic c=300f
-XWCKB ckb 0 cparasitic c=300f
+* the drawn drivers carry the spine in their rails: what is left is clkdrv's route to the row
+XWCK ck 0 cparasitic c=5f
+XWCKB ckb 0 cparasitic c=5f
 
 * MONITORED CELL
 * D changes 0.7 ns after CLK rises (t_cq + t_dec) and alternates, so the cell switches both ways. It

@@ -173,15 +173,17 @@ XU13 s13 vbn 0 0 sg13_hv_nmos w=64u l=2u ng=16
 Xws13 s13 0 cparasitic c=30f
 
 * LOADS AS IN DAC_CORE AND MONSTEER
+* The drawn cells carry CK, CKB, VLO, VCAS, IOP and ION in their rails; these are the routes
+* between the blocks that stay estimated.
 Xload avdd outp outn rload
-Xwck ck 0 cparasitic c=40f
-Xwckb ckb 0 cparasitic c=40f
-* output bus: dac_core's 60 fF and monsteer's 100 fF to the pins
-Xwoutp outp 0 cparasitic c=160f
-Xwoutn outn 0 cparasitic c=160f
+Xwck ck 0 cparasitic c=5f
+Xwckb ckb 0 cparasitic c=5f
+* output bus: dac_core's 10 fF and monsteer's 100 fF to the pins
+Xwoutp outp 0 cparasitic c=110f
+Xwoutn outn 0 cparasitic c=110f
 Xwvbn vbn 0 cparasitic c=80f
-Xwvcas vcas 0 cparasitic c=50f
-Xwvlo vlo 0 cparasitic c=50f
+Xwvcas vcas 0 cparasitic c=10f
+Xwvlo vlo 0 cparasitic c=10f
 Xwref ref 0 cparasitic c=20f
 
 * MEASURED RUN

@@ -1,6 +1,6 @@
-"""Render the drawn array (GDS written by Magic) to doc/csarray.png with the kit's layer colours.
+"""Render a drawn block (GDS written by Magic) to a PNG with the kit's layer colours.
 
-    $PYTHON_EXE layout/csarray_png.py build/layout/csarray.gds doc/csarray.png
+    $PYTHON_EXE layout/layout_png.py build/layout/csarray.gds doc/csarray.png
 """
 import os
 import sys
