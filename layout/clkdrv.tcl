@@ -2,6 +2,9 @@
 # other through y = 0: NMOS row next to the rail, PMOS row outside it, and between them a channel
 # where every stage's drains meet on Metal2. The DVDD inverter sits alone at the lower left.
 
+# Magic would load a cell left by an earlier run and paint over it: start from none.
+foreach old [glob -nocomplain clkdrv_*.mag] { file delete $old }
+
 # GRID
 set n_inner 1.3             ;# NMOS active's edge, distance from the axis
 set p_inner 9.6             ;# PMOS active's edge
@@ -179,7 +182,7 @@ set x_n2 5.2                ;# cross-coupling lines on Metal3
 set x_n1 6.0
 set x_ls 8.7
 
-device MI1N sg13_lv_nmos 1 1 -1 $x_inv
+device MI1N sg13_lv_nmos 2 1 -1 $x_inv
 device MI1P sg13_lv_pmos 2 1 -1 $x_inv
 
 # level shifter: MLN1/MLP1 above, MLN2/MLP2 below
@@ -191,7 +194,7 @@ device MLP2 sg13_hv_pmos 1.2 1 -1 $x_ls
 # buffer chains: A drives CK above, B drives CKB below
 # stage, NMOS width and fingers, PMOS width and fingers
 set chain {
-    {1 1 1 2 1}
+    {1 2 1 2 1}
     {2 4 2 8 2}
     {3 15 3 30 6}
 }

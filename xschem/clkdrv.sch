@@ -18,12 +18,12 @@ C {lab_pin.sym} 20 30 0 1 {name=l8 lab=CLKB}
 C {lab_pin.sym} -20 0 0 0 {name=l9 lab=CLK}
 C {lab_pin.sym} 20 0 0 1 {name=l10 lab=DVDD}
 T {DVDD inverter: complement of CLK} -60 45 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=MI1N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=MI1N l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 1 {name=l11 lab=CLKB}
 C {lab_pin.sym} 320 30 0 1 {name=l12 lab=DVSS}
 C {lab_pin.sym} 280 0 0 0 {name=l13 lab=CLK}
 C {lab_pin.sym} 320 0 0 1 {name=l14 lab=AVSS}
-T {DVDD inverter pull-down: source on DVSS, body on AVSS (the common substrate)} 240 45 0 0 0.15 0.15 {}
+T {DVDD inverter pull-down: source on DVSS, body on AVSS (the common substrate). 2u: CLKB's fall lets go of n2 sooner, so CKB falls and the latches close earlier at the hold crossing} 240 45 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 0 0 0 {name=MLN1 l=0.45u w=24u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 1 {name=l15 lab=n1}
 C {lab_pin.sym} 620 30 0 1 {name=l16 lab=AVSS}
@@ -54,12 +54,12 @@ C {lab_pin.sym} 20 280 0 1 {name=l32 lab=a1}
 C {lab_pin.sym} -20 250 0 0 {name=l33 lab=n1}
 C {lab_pin.sym} 20 250 0 1 {name=l34 lab=AVDD}
 T {buffer stage 1: small, it loads the LS node} -60 295 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 250 0 0 {name=MA1N l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 250 0 0 {name=MA1N l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 220 0 1 {name=l35 lab=a1}
 C {lab_pin.sym} 320 280 0 1 {name=l36 lab=AVSS}
 C {lab_pin.sym} 280 250 0 0 {name=l37 lab=n1}
 C {lab_pin.sym} 320 250 0 1 {name=l38 lab=AVSS}
-T {stage 1 pull-down} 240 295 0 0 0.15 0.15 {}
+T {stage 1 pull-down, 2u: its low threshold turns n1's rise over sooner and its fall later, which widens the latches' window at both ends} 240 295 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 250 0 0 {name=MA2P l=0.4u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 220 0 1 {name=l39 lab=AVDD}
 C {lab_pin.sym} 620 280 0 1 {name=l40 lab=a2}
@@ -90,12 +90,12 @@ C {lab_pin.sym} 20 530 0 1 {name=l56 lab=b1}
 C {lab_pin.sym} -20 500 0 0 {name=l57 lab=n2}
 C {lab_pin.sym} 20 500 0 1 {name=l58 lab=AVDD}
 T {buffer stage 1: small, it loads the LS node} -60 545 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 500 0 0 {name=MB1N l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 500 0 0 {name=MB1N l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 470 0 1 {name=l59 lab=b1}
 C {lab_pin.sym} 320 530 0 1 {name=l60 lab=AVSS}
 C {lab_pin.sym} 280 500 0 0 {name=l61 lab=n2}
 C {lab_pin.sym} 320 500 0 1 {name=l62 lab=AVSS}
-T {stage 1 pull-down} 240 545 0 0 0.15 0.15 {}
+T {stage 1 pull-down, 2u, as MA1N} 240 545 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 500 0 0 {name=MB2P l=0.4u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 470 0 1 {name=l63 lab=AVDD}
 C {lab_pin.sym} 620 530 0 1 {name=l64 lab=b2}

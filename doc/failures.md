@@ -234,3 +234,19 @@ corner that showed them; all are from the schematic unless said otherwise.
   string in vvp.
 - **Cause:** both names are keywords in Icarus, and vvp does not handle `case` on a string.
 - **Fix:** other names, and an if/else chain on the parameter file's keys.
+
+## clkdrv
+
+**Device cells left by an earlier run (layout).** After MI1N was widened, the layout failed DRC on
+the DVDD inverter (Act, Gat and Cnt rules) and LVS found CLK shorted to DVSS. Magic had loaded the
+device cell that the previous run left in build/layout and painted the new 2 um device over the old
+1 um one. layout/clkdrv.tcl now deletes its own clkdrv_*.mag cells before it draws.
+
+**Latch window too narrow at ctrl's pins (schematic).** The flow's lines arrived 22 ps after the
+window's early bound at the hold crossing (ff, −40 C, DVDD 1.32 V, AVDD 3.0 V) and 43 ps before its
+late bound at the setup crossing (ss, 85 C, DVDD 1.08 V, AVDD 3.6 V), against flow/ctrl.sdc's 0.65
+and 2.13 ns. CKB's fall, which closes the latches, waited on n2's rise through the weak MLP2 and on
+CLKB's fall, and the stage-1 inverters switched at mid-rail on both edges. MI1N and the stage-1
+pull-downs MA1N and MB1N went from 1 um to 2 um: CKB now falls 69 ps sooner at the hold crossing and
+rises 42 ps later at the setup crossing, and the window bench gives 0.577 to 2.178 ns (was 0.646 to
+2.136 ns, `make window` on the schematic cells).
