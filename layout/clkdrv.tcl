@@ -1,11 +1,12 @@
-# The CK chain is drawn above the AVSS rail and the CKB chain below it, each an exact mirror of the
-# other through y = 0: NMOS row next to the rail, PMOS row outside it, and between them a channel
-# where every stage's drains meet on Metal2. The DVDD inverter sits alone at the lower left.
-
-# Magic would load a cell left by an earlier run and paint over it: start from none.
+# STALE CELLS
+# Magic would load a device cell left by an earlier run and paint the new one over it, so the
+# script deletes its own cells first.
 foreach old [glob -nocomplain clkdrv_*.mag] { file delete $old }
 
 # GRID
+# The CK chain lies above the AVSS rail and the CKB chain below it, an exact mirror through y = 0:
+# NMOS next to the rail, PMOS outside, and each stage's drains joined on Metal2 in the channel
+# between them. The DVDD inverter sits alone at the lower left.
 set n_inner 1.3             ;# NMOS active's edge, distance from the axis
 set p_inner 9.6             ;# PMOS active's edge
 set bar_low 8.0             ;# channel bar, Metal2
