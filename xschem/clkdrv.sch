@@ -77,7 +77,7 @@ C {lab_pin.sym} 1220 220 0 1 {name=l47 lab=AVDD}
 C {lab_pin.sym} 1220 280 0 1 {name=l48 lab=CK}
 C {lab_pin.sym} 1180 250 0 0 {name=l49 lab=a2}
 C {lab_pin.sym} 1220 250 0 1 {name=l50 lab=AVDD}
-T {stage 3: 19 latches (about 0.35 pF) + 0.3 pF spine} 1140 295 0 0 0.15 0.15 {}
+T {stage 3: CK drives only its spine rail (no device in swdrv); sized as MB3P so that n1 and n2 see the same load} 1140 295 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1500 250 0 0 {name=MA3N l=0.45u w=15u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 220 0 1 {name=l51 lab=CK}
 C {lab_pin.sym} 1520 280 0 1 {name=l52 lab=AVSS}
@@ -113,7 +113,7 @@ C {lab_pin.sym} 1220 470 0 1 {name=l71 lab=AVDD}
 C {lab_pin.sym} 1220 530 0 1 {name=l72 lab=CKB}
 C {lab_pin.sym} 1180 500 0 0 {name=l73 lab=b2}
 C {lab_pin.sym} 1220 500 0 1 {name=l74 lab=AVDD}
-T {stage 3: 19 latches (about 0.35 pF) + 0.3 pF spine} 1140 545 0 0 0.15 0.15 {}
+T {stage 3: the 19 latch tails (about 0.35 pF) and the spine rail (about 60 fF)} 1140 545 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1500 500 0 0 {name=MB3N l=0.45u w=15u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 470 0 1 {name=l75 lab=CKB}
 C {lab_pin.sym} 1520 530 0 1 {name=l76 lab=AVSS}
