@@ -2,12 +2,12 @@
 # Rows from the bottom: output PMOS (A), latch and buffer PMOS (B), latch NMOS (C), level-shifter
 # NMOS (D), DVDD inverter (E). Channel tracks run on Metal3, stubs on Metal2, links on Metal4.
 set width 12.0
-set height 23.0
+set height 25.0
 set y_a 3.7
 set y_b 7.6
 set y_c 13.5
-set y_d 17.2
-set y_e 20.5
+set y_d 18.2
+set y_e 22.5
 set track_half 0.13
 
 proc snap {v} {
@@ -54,7 +54,7 @@ set geometry {
 }
 
 proc moved_gate {type finger} {
-    return [expr {[string match sg13_lv_* $type] || $finger < 0.5}]
+    return [expr {[string match sg13_lv_* $type] || $finger < 0.5 || ($type eq "sg13_hv_pmos" && $finger < 0.6)}]
 }
 
 proc device {name type w l nf x y gate} {
@@ -192,8 +192,8 @@ device MUN  sg13_hv_pmos 4    0.4  1 9.0  $y_a top
 
 device MBPP sg13_hv_pmos 1    0.4  1 2.1  $y_b top
 device MQP2 sg13_hv_pmos 1.5  0.4  1 3.6  $y_b top
-device MLP2 sg13_hv_pmos 0.35 0.4  1 5.1  $y_b top
-device MLP1 sg13_hv_pmos 0.35 0.4  1 6.9  $y_b top
+device MLP2 sg13_hv_pmos 0.5  0.4  1 5.1  $y_b top
+device MLP1 sg13_hv_pmos 0.5  0.4  1 6.9  $y_b top
 device MQP1 sg13_hv_pmos 1.5  0.4  1 8.4  $y_b top
 device MBNP sg13_hv_pmos 1    0.4  1 9.9  $y_b top
 
@@ -205,8 +205,8 @@ device MSB  sg13_hv_nmos 3    0.45 1 7.8  $y_c bottom
 device MQN1 sg13_hv_nmos 0.5  0.45 1 9.15 $y_c bottom
 device MBNN sg13_hv_nmos 1    0.45 1 10.5 $y_c bottom
 
-device MLN2 sg13_hv_nmos 4    0.45 2 2.6  $y_d top
-device MLN1 sg13_hv_nmos 4    0.45 2 9.4  $y_d top
+device MLN2 sg13_hv_nmos 8    0.45 2 2.6  $y_d top
+device MLN1 sg13_hv_nmos 8    0.45 2 9.4  $y_d top
 
 device MI1N sg13_lv_nmos 0.5  0.13 1 4.8  $y_e bottom
 device MI1P sg13_lv_pmos 1    0.13 1 7.2  $y_e bottom
@@ -245,15 +245,15 @@ set rails {
     CKB  11.6  12.1
     CK   12.35 12.65
     AVSS 12.9  14.4
-    DVDD 21.5  21.9
-    DVSS 22.2  22.6
+    DVDD 23.5  23.9
+    DVSS 24.2  24.6
 }
 foreach {net y1 y2} $rails {
     rect metal3 0 $y1 $width $y2
     set rail($net) [list $y1 $y2]
 }
 set avdd_strap {7.35 7.85}
-set avss_strap {16.9 17.5}
+set avss_strap {17.9 18.5}
 rect metal3 0.3 [lindex $avdd_strap 0] [expr {$width - 0.3}] [lindex $avdd_strap 1]
 rect metal3 0.3 [lindex $avss_strap 0] [expr {$width - 0.3}] [lindex $avss_strap 1]
 foreach x1 [list 0.3 [expr {$width - 0.8}]] {
@@ -296,7 +296,7 @@ foreach {name y_track} [list MUP $t_qb MDP $t_bp MDN $t_bp MUN $t_q] {
     link $x $y_stack $y_track
 }
 
-# The 0.35 um level-shifter PMOS get more Metal1 on source and drain for the minimum area.
+# The narrow level-shifter PMOS get more Metal1 on source and drain for the minimum area.
 foreach name {MLP2 MLP1} {
     foreach k {0 1} {
         set x [column $name $k]
@@ -362,8 +362,8 @@ foreach {name y_track} [list MLN2 $t_ls MLN1 $t_lsb] {
 }
 
 # DVDD INVERTER AND D, DB
-set t_d 19.0
-set t_db 19.55
+set t_d 21.0
+set t_db 21.55
 track $t_d 4.8 [expr {9.4 + 0.415}]
 track $t_db [expr {2.6 - 0.415}] [expr {7.2 - 0.255 - 0.175}]
 foreach k {0 1} {

@@ -36,25 +36,25 @@ C {lab_pin.sym} 280 0 0 0 {name=l7 lab=D}
 C {lab_pin.sym} 320 0 0 1 {name=l8 lab=AVSS}
 T {DVDD inverter pull-down: source on DVSS so the logic's switching current stays off the array ground;} 240 45 0 0 0.15 0.15 {}
 T {body on AVSS, the common substrate (no isolated well for a 50 mV offset)} 240 60 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 0 0 0 {name=MLN1 l=0.45u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 0 0 0 {name=MLN1 l=0.45u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 1 {name=l9 lab=lsb}
 C {lab_pin.sym} 620 30 0 1 {name=l10 lab=AVSS}
 C {lab_pin.sym} 580 0 0 0 {name=l11 lab=D}
 C {lab_pin.sym} 620 0 0 1 {name=l12 lab=AVSS}
-T {LS pull-down, gate only at DVDD: 32 uA/um at ss_cold, about 2x the PMOS at 3.6 V} 540 45 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 0 0 0 {name=MLN2 l=0.45u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {LS pull-down, gate only at DVDD: 8u, because the drawn wiring on ls and lsb slowed the flip at ss, 85 C, DVDD 1.08 V by 0.37 ns (latches' window)} 540 45 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 0 0 0 {name=MLN2 l=0.45u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 1 {name=l13 lab=ls}
 C {lab_pin.sym} 920 30 0 1 {name=l14 lab=AVSS}
 C {lab_pin.sym} 880 0 0 0 {name=l15 lab=DB}
 C {lab_pin.sym} 920 0 0 1 {name=l16 lab=AVSS}
 T {LS pull-down, mirror of MLN1} 840 45 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 0 0 0 {name=MLP1 l=0.4u w=0.35u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 0 0 0 {name=MLP1 l=0.4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 1 {name=l17 lab=AVDD}
 C {lab_pin.sym} 1220 30 0 1 {name=l18 lab=lsb}
 C {lab_pin.sym} 1180 0 0 0 {name=l19 lab=ls}
 C {lab_pin.sym} 1220 0 0 1 {name=l20 lab=AVDD}
-T {LS cross-coupled PMOS: narrow, so the NMOS wins at ss_cold with AVDD 3.6 V} 1140 45 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1500 0 0 0 {name=MLP2 l=0.4u w=0.35u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {LS cross-coupled PMOS: 0.5u raises ls and lsb sooner once the other side falls; 16x weaker than the NMOS, so the NMOS wins at ss_cold with AVDD 3.6 V} 1140 45 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 0 0 0 {name=MLP2 l=0.4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 -30 0 1 {name=l21 lab=AVDD}
 C {lab_pin.sym} 1520 30 0 1 {name=l22 lab=ls}
 C {lab_pin.sym} 1480 0 0 0 {name=l23 lab=lsb}

@@ -297,3 +297,18 @@ CLKB's fall, and the stage-1 inverters switched at mid-rail on both edges. MI1N 
 pull-downs MA1N and MB1N went from 1 um to 2 um: CKB now falls 69 ps sooner at the hold crossing and
 rises 42 ps later at the setup crossing, and the window bench gives 0.577 to 2.178 ns (was 0.646 to
 2.136 ns, `make window` on the schematic cells).
+
+## The level shifter on the drawn swdrv (extracted cells)
+
+**The latches' window shut at the setup crossing.** With swdrv, the switch cells and clkdrv
+extracted, the window bench at ss, 85 C, AVDD 3.6 V, DVDD 1.08 V gave a late bound of 1.815 ns, 0.36
+ns earlier than the 2.178 ns of the schematic cells, while ctrl's lines arrive up to 2.09 ns after
+CLK (flow) and 1.96 ns (whole circuit). The pin-to-latch delay had grown from 0.73 to 1.10 ns. The
+level shifter's flip is a fight between the 4 um NMOS, whose gate sees only DVDD, and the 0.35 um
+cross-coupled PMOS, and the drawn wiring put about 5 fF more on each of ls and lsb, with 1.5 fF
+between them. Widening the PMOS alone made it worse (late bound 1.63 ns, on the extracted netlist
+with the sizes edited); 6 um of NMOS gave 2.11 ns, 8 um 2.17 ns, 8 um with 0.5 um PMOS 2.21 ns.
+**Fix:** MLN1 and MLN2 at 8 um (two 4 um fingers) and MLP1 and MLP2 at 0.5 um, in xschem and in
+layout/swdrv.tcl together; swdrv grew from 23 to 25 um in height. The NMOS is now 16 times the PMOS
+(11 before), so the flip at ss_cold with AVDD 3.6 V keeps its margin. The window bench on the redrawn
+cell gives 0.567 to 2.181 ns, and the flow 0.080 ns of setup and 0.107 ns of hold slack.
