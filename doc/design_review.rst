@@ -260,3 +260,107 @@ schematic cells with the drawn array extracted (capacitance only), unless the ro
      - None: the figure it could move is measured with the array extracted.
      - CI's sfdr23 on the extracted array (own distortion ≥ 77.5 dBc, above).
 
+
+Review of the drawn array and of the drawn cell row (items a to e, T1 to T5)
+----------------------------------------------------------------------------
+
+The landing of the drawn array was read again, and the work that draws swdrv, the switch cells and
+clkdrv was reviewed before it started. Items a to e are from that reading; T1 to T5 are the third
+round's findings above, with the part of each that the drawn cell row covers. T2 (two grounds on one
+substrate in the macro) and T3 (dac_core as a drawn cell of its own) belong to the assembly of the
+core and the macro, which is not built yet, so they are not covered here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 25 28
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and result
+   * - a
+     - model_agreement compares SFDR at 23.4375 MHz, which the record's quantisation sets (ideal
+       vector 61.38 dBc), so a model with no distortion at all would pass it.
+     - the row cannot see the model's distortion
+     - The model bench also prints the model's and the transistors' own distortion at 23.4375 MHz
+       (harmonics of the output less the ideal held codes, as the sfdr bench defines it) and their
+       difference. A printed figure, not a row.
+     - CI: @@A@@
+   * - b
+     - sfdr95's own distortion (69.1 dBc) is set by the 50 ps maximum step: the 10 ps run of the same
+       deck gave 78.6 dBc (item 3 above).
+     - misleading figure
+     - The README and the datasheet say so beside every such figure and give the 10 ps figure.
+     - README, doc/datasheet.md.
+   * - c (T4)
+     - The latches' window at ctrl's pins left 22 ps of hold slack at the fast corner and 43 ps of
+       setup slack at the slow one with schematic drivers, and one limit on clkdrv's delay at the
+       three locked corners could not hold it.
+     - thin margin; a row that fails or protects nothing
+     - clkdrv's DVDD inverter pull-down and the stage-1 pull-downs from 1 to 2 um, so CKB closes the
+       latches sooner and opens them later. Once extracted, swdrv's level shifter needed 8 um NMOS and
+       0.5 um PMOS (below). clkdrv gets two rows at the crossings that bind, each with its derivation
+       from the latch budget and the flow's arrivals (``signoff/clkdrv.toml``).
+     - ``make window`` on the extracted cells: 0.567 to 2.181 ns (was 0.646 to 2.136 ns on the
+       schematic cells); flow/ctrl.sdc holds 0.57 to 2.18 ns and ``make flow`` gives 0.080 ns of
+       setup slack (slow) and 0.107 ns of hold slack (fast), against 0.043 and 0.022 before.
+       clkdrv's rows: CKB falls 0.486 ns after CLK at the hold crossing (at most 0.600), and rises
+       0.907 ns after CLK's fall at the setup crossing (at least 0.834).
+   * - d
+     - ``make`` in a fresh clone with an empty HOME stopped after 7 s: ``all`` built the netlists
+       and stimuli but not the drawn layout that signoff/monsteer.toml names. CI never saw it,
+       because ``make test`` drew the array first.
+     - the README's first command fails
+     - ``make`` builds every layout that a configuration names, and .ci/run runs ``make`` before
+       ``make test``, so a main job that no longer starts fails CI.
+     - CI: @@D@@
+   * - e
+     - No figure showed what the synchronized driver is for: a transmit DAC's data sheet gives the
+       glitch impulse at the major carries.
+     - missing figure
+     - The func measurement prints the glitch impulse of every major carry in its code list: the
+       area between the output and an ideal step at CLK's falling edge plus the switching delay
+       (the median over the list's large steps). measure tests: known glitches of 0.05 to 0.3 pV·s
+       read within 2 %, a 0.4 ns switching delay is found, the worst glitch in both orders.
+     - func at tt, schematic cells with the array extracted (before): 0.007, 0.012, 0.013 and
+       −0.009 pV·s at 15 → 16, 31 → 32, 47 → 48 and 128 → 127. Extracted cells (CI): @@E@@
+   * - T1
+     - Extraction renames the devices inside a drawn cell, so drv's probes on ``@n.x0.xmdp`` and
+       ``@n.xc0.xmcas`` stop working once swdrv and cellsw are drawn.
+     - a block bench stops working
+     - drv reads the margins from bench copies of MDP, MCAS and MSP driven to the voltages of the
+       nets around them (``x0.bp``, ``xc0.cn``, ...), and stops with an error unless the copies carry
+       the cell's current and bp swings. The faults in bias and dac_core move with their layouts when
+       those are drawn.
+     - ``make blocks`` on the extracted cells: table below.
+   * - T5
+     - Every extraction slows each transient; static's 30 runs stay fixed.
+     - CI past 200 CPU-minutes on 2 cores
+     - sfdr23 and two static samples at tt were run on the extracted swdrv and switch cells against
+       the schematic cells before clkdrv was drawn, and CI was projected from the ratio.
+     - sfdr23 at tt 242 → 297 CPU-s and static 120 → 147 CPU-s a sample (×1.23 both): @@T5@@
+   * - L1
+     - With swdrv extracted, the level shifter's flip at ss, 85 C, AVDD 3.6 V, DVDD 1.08 V took
+       0.37 ns longer (about 5 fF more on ls and lsb and 1.5 fF between them), and the window's late
+       bound fell from 2.18 to 1.82 ns, before ctrl's latest line at 2.09 ns.
+     - breaks the latches' setup margin at the slow corner
+     - MLN1 and MLN2 from 4 to 8 um, MLP1 and MLP2 from 0.35 to 0.5 um, in xschem and the layout
+       (tried first on the extracted netlist: a wider PMOS alone gave 1.63 ns, 6 um NMOS 2.11 ns).
+     - ``make window``: late bound 2.181 ns; swdrv's crossing row still met (below).
+
+What the extraction moved
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+"Before" is the schematic cells with the drawn array extracted; "after" is swdrv, the switch cells,
+clkdrv and the array extracted (capacitance only), with the routes between the blocks estimated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 25 25 20
+
+   * - Figure
+     - Before
+     - After
+     - Runs
+@@MOVED@@

@@ -140,15 +140,16 @@ frequency come from the model at each corner (`make model-sweep`, doc/model_swee
 Two commands, from a clone, on a machine with the tools below:
 
 ```
-make          # builds every netlist from source (xschem, Yosys), the stimuli, and runs func at typical
-make test     # installs numpy and pytest from PyPI, runs the measurement tests, draws the array, then signoff run
+make          # builds every netlist (xschem, Yosys), the stimuli and every drawn layout (Magic), and runs func at typical
+make test     # installs numpy and pytest from PyPI, runs the measurement tests, then signoff run on every configuration
 ```
 
-`.ci/run` calls `make test` and prints `signoff/pending`. More targets, none run by CI:
+`.ci/run` calls `make`, then `make test`, and prints `signoff/pending`. More targets, none run by CI:
 
 | target | what it runs |
 |---|---|
-| `make layout`, `make layout-png` | the drawn array (build/layout/csarray.mag), and doc/csarray.png from its GDS |
+| `make layout`, `make layout-png` | every drawn block (build/layout/*.mag), and doc/csarray.png from the array's GDS |
+| `make cellrow-png` | doc/cellrow.png: one swdrv on its switch cell, as the row places them |
 | `make rnet` | the array with its AVSS source-line resistance, for a static run |
 | `make blocks` | drv and vlo block benches at every corner, at ss_cold with AVDD 3.6 V and ff_hot with 3.0 V |
 | `make skew` | the cells' switching skew on delivered charge, at every corner |
@@ -214,13 +215,15 @@ Outside CI: drv 1–2 minutes, vlo about 15, skew about 3, vlostep under 1, wind
 ## Where things are
 
 - `xschem/` leaf cells (.sch, .sym); `spice/` the hand-written levels above them;
-  `layout/` the array's Magic script, its picture and its source-line network;
+  `layout/` the drawn blocks' Magic scripts (csarray, swdrv, cellsw for the five switch cells,
+  clkdrv), the pictures' scripts and the array's source-line network;
   `rtl/` the logic; `scripts/` its synthesis and SPICE writer; `flow/` its OpenROAD flow.
 - `model/` the real-number model (SystemVerilog); `benches/model.tcl` its bench.
 - `benches/` ngspice decks, one per row's bench, the logic's and the model's testbenches and run
   scripts, and `make_stimuli.py`, which writes `benches/stim/`.
-- `measure/` INL/DNL, SFDR/SNDR, sampled function, wake-up, latch timing and window, and the model's
+- `measure/` INL/DNL, SFDR/SNDR, sampled function and glitch impulse, wake-up, latch timing and window, and the model's
   parameters (Python, numpy), tested by `tests/`.
-- `signoff/` the configurations (monsteer.toml, csarray.toml; crossings/ for `make crossings`), the
+- `signoff/` the configurations (monsteer.toml; csarray, swdrv, cellsw and clkdrv, one for each drawn
+  block; crossings/ for `make crossings`), the
   locked limits and the pending list; `tests/faults/` the planted faults.
 - `doc/` the datasheet, the design review, the design failures met, and the last runs' figures.
