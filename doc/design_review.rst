@@ -286,7 +286,9 @@ core and the macro, which is not built yet, so they are not covered here.
      - The model bench also prints the model's and the transistors' own distortion at 23.4375 MHz
        (harmonics of the output less the ideal held codes, as the sfdr bench defines it) and their
        difference. A printed figure, not a row.
-     - CI: @@A@@
+     - CI run of 96bbb76 (extracted cells): own distortion 74.4 / 86.6 / 79.6 dBc on the model
+       against 73.5 / 83.0 / 87.1 dBc on the transistors at tt / ss_cold / ff_hot, a difference of
+       +0.9 / +3.6 / −7.5 dB; SFDR agreement 0.040 / 0.058 / 0.059 dB.
    * - b
      - sfdr95's own distortion (69.1 dBc) is set by the 50 ps maximum step: the 10 ps run of the same
        deck gave 78.6 dBc (item 3 above).
@@ -314,7 +316,8 @@ core and the macro, which is not built yet, so they are not covered here.
      - the README's first command fails
      - ``make`` builds every layout that a configuration names, and .ci/run runs ``make`` before
        ``make test``, so a main job that no longer starts fails CI.
-     - CI: @@D@@
+     - The CI run of 96bbb76 ran ``make`` on a clean clone with an empty HOME (every layout drawn,
+       func at tt) before ``make test``; every configuration SIGNOFF PASS.
    * - e
      - No figure showed what the synchronized driver is for: a transmit DAC's data sheet gives the
        glitch impulse at the major carries.
@@ -324,7 +327,10 @@ core and the macro, which is not built yet, so they are not covered here.
        (the median over the list's large steps). measure tests: known glitches of 0.05 to 0.3 pV·s
        read within 2 %, a 0.4 ns switching delay is found, the worst glitch in both orders.
      - func at tt, schematic cells with the array extracted (before): 0.007, 0.012, 0.013 and
-       −0.009 pV·s at 15 → 16, 31 → 32, 47 → 48 and 128 → 127. Extracted cells (CI): @@E@@
+       −0.009 pV·s at 15 → 16, 31 → 32, 47 → 48 and 128 → 127. Extracted cells, CI run of 96bbb76:
+       −0.010, −0.007, −0.006 and −0.110 pV·s at tt; the mid-scale carry is −0.110 to −0.126 pV·s at
+       every corner and crossing, ten times the schematic cells' figure, and its cause is not traced
+       yet.
    * - T1
      - Extraction renames the devices inside a drawn cell, so drv's probes on ``@n.x0.xmdp`` and
        ``@n.xc0.xmcas`` stop working once swdrv and cellsw are drawn.
@@ -339,7 +345,10 @@ core and the macro, which is not built yet, so they are not covered here.
      - CI past 200 CPU-minutes on 2 cores
      - sfdr23 and two static samples at tt were run on the extracted swdrv and switch cells against
        the schematic cells before clkdrv was drawn, and CI was projected from the ratio.
-     - sfdr23 at tt 242 → 297 CPU-s and static 120 → 147 CPU-s a sample (×1.23 both): @@T5@@
+     - sfdr23 at tt 242 → 297 CPU-s and static 120 → 147 CPU-s a sample (×1.23 both), which
+       projected CI at about 160 CPU-minutes on this machine. The CI run of c6abdd6, with clkdrv
+       drawn as well, took 182.4 CPU-minutes (1,830 s), under 200 but over the 160 aimed at
+       (signoff/pending, ci_cpu). The coupling threshold was tried and not taken (README).
    * - L1
      - With swdrv extracted, the level shifter's flip at ss, 85 C, AVDD 3.6 V, DVDD 1.08 V took
        0.37 ns longer (about 5 fF more on ls and lsb and 1.5 fF between them), and the window's late
@@ -363,4 +372,75 @@ clkdrv and the array extracted (capacitance only), with the routes between the b
      - Before
      - After
      - Runs
-@@MOVED@@
+   * - Unary cell's output impedance at 23.4375 MHz, cellsw's own bench, tt
+     - 1,195 kOhm
+     - 972 kOhm
+     - ``signoff sim signoff/cellsw.toml zout --schematic``; CI run of 96bbb76
+   * - GP/GN crossing below AVDD, drv (tt / ss_cold / ff_hot)
+     - 0.022 / 0.020 / 0.021 V
+     - 0.012 / 0.010 / 0.012 V
+     - ``make blocks``, 2026-12-22 and 2026-12-23
+   * - Common-node dip at a toggle, drv
+     - 0.051 / 0.050 / 0.053 V
+     - 0.037 / 0.037 / 0.037 V
+     - the same
+   * - Pull-down overdrive at the start of the fall, drv
+     - 0.97 / 0.87 / 1.09 V
+     - 0.92 / 0.83 / 1.03 V
+     - the same
+   * - Worst binary-cell skew on delivered charge
+     - 2.4 / 2.1 / 2.3 ps
+     - 5.2 / 6.3 / 4.5 ps
+     - ``make skew``, 2026-12-22 and 2026-12-23
+   * - Latches' window at ctrl's pins (fast crossing's early bound, slow crossing's late bound)
+     - 0.646 / 2.136 ns
+     - 0.567 / 2.181 ns (1.815 ns before the level shifter's resize)
+     - ``make window``; see item c
+   * - Flow's setup / hold slack
+     - 0.043 / 0.022 ns
+     - 0.080 / 0.107 ns
+     - CI runs of 873cd45 and 96bbb76
+   * - sfdr23 at tt, and its own distortion
+     - 61.30 dBc, 77.5 dBc
+     - 61.38 dBc, 73.5 dBc
+     - CI runs of 873cd45 and 96bbb76
+   * - sfdr95 at tt, and its own distortion (50 ps step)
+     - 58.63 dBc, 69.1 dBc
+     - 58.69 dBc, 58.7 dBc
+     - the same
+   * - Glitch impulse at 128 → 127, func at tt
+     - −0.009 pV·s
+     - −0.110 pV·s (−0.128 pV·s at a 10 ps step with reltol 1e-4)
+     - func at tt on the schematic cells and in CI; the 10 ps run by hand on CI's deck
+   * - Power at tt
+     - 19.10 mW
+     - 20.17 mW
+     - CI runs of 873cd45 and 96bbb76
+   * - Latch setup (ss_cold) / hold (ff_hot)
+     - 0.86 / 0.35 ns
+     - 0.78 / 0.43 ns
+     - the same
+   * - Unary cell's switching delay after CLK's fall, model's block run (tt)
+     - 0.83 ns
+     - 0.89 ns
+     - the same
+   * - Unary cell's current rise, 10–90 %, model's block run (tt)
+     - 107 ps
+     - 159 ps
+     - the same
+   * - Unary cell's largest output conductance, model's block run (tt)
+     - 0.037 uS
+     - 0.060 uS
+     - the same
+   * - INL / DNL, first two static samples at tt
+     - 0.142, 0.155 / 0.101, 0.129 LSB
+     - 0.143, 0.158 / 0.103, 0.127 LSB (swdrv and switch cells extracted, clkdrv a schematic)
+     - ``signoff sim ... static --corner tt --samples 2``, 2026-12-23
+
+The mid-scale carry's glitch is real at a fine step: a 10 ps run with the configuration's tolerances
+reads −0.128 pV·s there and 0.002 to 0.006 pV·s at the upward carries. In both directions the output
+dips by about 0.5 LSB for 150 ps as the cells switch and then overshoots in the step's own direction,
+so at 128 → 127 the two add and at 15 → 16 they cancel. The cell row was not changed for it; where the
+dip comes from is not traced yet. sfdr95's own distortion fell with the same extraction (58.7 dBc);
+whether it has the same cause was not checked.
+

@@ -23,7 +23,7 @@ def func_plot(spec):
     ax.plot(edges * 1e9, np.interp(edges, d[:, 0], d[:, 1]) * 1e3, "o", ms=2.5, label="sample at CLK rise")
     ax.set_xlabel("time (ns)")
     ax.set_ylabel("mV")
-    ax.set_title("func, tt, schematic + extracted array: 32 codes at 200 MS/s from reset", fontsize=9)
+    ax.set_title("func, tt, drawn cells extracted: 32 codes at 200 MS/s from reset", fontsize=9)
     ax.legend(fontsize=7, loc="lower right")
     fig.tight_layout()
     fig.savefig(OUT / "func_tt.png")
@@ -43,7 +43,7 @@ def sfdr_plot(spec, bench, fin):
     ax.set_ylabel("dBc")
     r = sfdr.tone_figures(power, k)
     circuit = "dac_core" if bench == "sfdr23" else "monsteer"
-    ax.set_title(f"{bench}, {circuit}, tt, schematic + extracted array: SFDR {r['sfdr_dbc']:.1f} dBc, "
+    ax.set_title(f"{bench}, {circuit}, tt, drawn cells extracted: SFDR {r['sfdr_dbc']:.1f} dBc, "
                  f"SNDR {r['sndr_db']:.1f} dB", fontsize=9)
     fig.tight_layout()
     fig.savefig(OUT / f"{bench}_tt.png")
@@ -57,7 +57,7 @@ def wakeup_plot(spec):
         ax.plot((d[keep, 0] - 100e-9) * 1e6, d[keep, 1] * 1e3, lw=0.8, label=f"{corner}, AVDD − OUTP")
     ax.set_xlabel("time after PD release (us)")
     ax.set_ylabel("mV")
-    ax.set_title("wakeup, dac_core, schematic + extracted array: mid-scale code held", fontsize=9)
+    ax.set_title("wakeup, dac_core, drawn cells extracted: mid-scale code held", fontsize=9)
     ax.legend(fontsize=7)
     fig.tight_layout()
     fig.savefig(OUT / "wakeup.png")
@@ -75,7 +75,7 @@ def inl_plot(spec):
     ax.plot(np.arange(1, 256), r["dnl"], lw=0.6, label="DNL")
     ax.set_xlabel("code")
     ax.set_ylabel("LSB")
-    ax.set_title(f"static, {name.replace('_', ' ')}, schematic + extracted array, mismatch: worst INL {r['inl_lsb']:.2f} LSB",
+    ax.set_title(f"static, {name.replace('_', ' ')}, drawn cells extracted, mismatch: worst INL {r['inl_lsb']:.2f} LSB",
                  fontsize=9)
     ax.legend(fontsize=7)
     fig.tight_layout()

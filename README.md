@@ -73,57 +73,84 @@ block; bias and rload are still schematics.
 ## Results
 
 Every figure below was printed by `signoff run` in CI (`bash .ci/run` on a clean clone of commit
-873cd45 with an empty HOME, 2026-12-22; doc/results.md has every figure by corner, and
-doc/datasheet.md the datasheet). Both configurations end in `SIGNOFF PASS`. "from" says what was
-simulated: "schematic + array" is the schematic cells with the drawn array extracted, "model" the
-real-number model with its parameters from block runs at the same corner. Mismatch rows take the worst
-of 10 fixed-seed samples a corner.
+96bbb76 with an empty HOME, 2026-12-23; doc/results.md has every figure by corner, and
+doc/datasheet.md the datasheet). All five configurations end in `SIGNOFF PASS`: monsteer, and
+csarray, swdrv, cellsw and clkdrv for the drawn blocks alone. "from" says what was simulated:
+"extracted cells" is swdrv, the five switch cells, clkdrv and the unit array from their drawn layouts
+(Magic, capacitance only), with bias, rload and the routes between the blocks as schematics and wire
+estimates; "model" is the real-number model with its parameters from block runs at the same corner.
+Mismatch rows take the worst of 10 fixed-seed samples a corner.
 
 | row (specification) | limit | result | worst at | from |
 |---|---|---|---|---|
-| INL, endpoint fit, 10 mismatch samples a corner | ≤ 0.7 LSB | 0.377 LSB (0.130–0.377) | ss_cold, sample 4 | schematic + array |
-| DNL, same runs | ≤ 0.5 LSB | 0.230 LSB (0.072–0.230) | ss_cold, sample 4 | schematic + array |
-| SFDR, 23.4375 MHz, 128 samples, full scale | ≥ 50 dBc | 61.30 dBc (61.30–61.40); the ideal held vector gives 61.38, the DAC's own distortion is 77.5–79.3 dBc | tt | schematic + array |
-| full-scale current | 3.8–4.2 mA | 4.026–4.050 mA | ss_cold | schematic + array |
-| wake-up to 0.5 LSB of mid-scale | ≤ 1 us | 0.146 us (0.141–0.146) | ss_cold, ff_hot | schematic + array |
-| AVDD current in power-down, 85 C | ≤ 2 uA | 0.050 uA (0.024–0.050) | ff_hot | schematic + array |
-| power, 95.3125 MHz tone | ≤ 32 mW | 19.1 mW | tt | schematic + array |
-| whole circuit, worst sampled error (func_tt, func) | ≤ 1 LSB | 0.015 LSB (0.013–0.015) | ss_cold | schematic + array |
-| stability of VLO's recharge loop, worst phase margin | ≥ 45° | 60.7° (60.7–61.7) | ss_cold, 500 uA sink | schematic + array |
-| model against transistors, SFDR at 23.4375 MHz (model_agreement) | ≤ 3 dB | 0.089 dB (0.018–0.089) | ss_cold | model and schematic + array |
-| stretch: SFDR at 95.3125 MHz | ≥ 45 dBc | 58.63 dBc; ideal vector 58.90, own distortion 69.1 dBc | tt | schematic + array |
-| stretch: SNDR near Nyquist, 2,048 samples at 95.41 MHz | ≥ 47 dB | 47.54 dB (47.54–47.56) with a .noise estimate, 47.63 without | tt | model |
+| INL, endpoint fit, 10 mismatch samples a corner | ≤ 0.7 LSB | 0.251 LSB (0.085–0.251) | ss_cold, sample 3 | extracted cells |
+| DNL, same runs | ≤ 0.5 LSB | 0.177 LSB (0.078–0.177) | ss_cold, sample 10 | extracted cells |
+| SFDR, 23.4375 MHz, 128 samples, full scale | ≥ 50 dBc | 61.38 dBc (61.38–61.46); the ideal held vector gives 61.38, the DAC's own distortion is 73.5–87.1 dBc | tt | extracted cells |
+| full-scale current | 3.8–4.2 mA | 4.026–4.050 mA | ss_cold | extracted cells |
+| wake-up to 0.5 LSB of mid-scale | ≤ 1 us | 0.146 us (0.141–0.146) | ss_cold, ff_hot | extracted cells |
+| AVDD current in power-down, 85 C | ≤ 2 uA | 0.050 uA (0.022–0.050) | ff_hot | extracted cells |
+| power, 95.3125 MHz tone | ≤ 32 mW | 20.2 mW | tt | extracted cells |
+| whole circuit, worst sampled error (func_tt, func) | ≤ 1 LSB | 0.016 LSB (0.010–0.016) | ss_cold | extracted cells |
+| stability of VLO's recharge loop, worst phase margin | ≥ 45° | 60.7° (60.7–61.7) | ss_cold | extracted cells |
+| model against transistors, SFDR at 23.4375 MHz (model_agreement) | ≤ 3 dB | 0.059 dB (0.040–0.059) | ff_hot | model and extracted cells |
+| stretch: SFDR at 95.3125 MHz | ≥ 45 dBc | 58.69 dBc; ideal vector 58.90, own distortion 58.69 dBc at the bench's 50 ps step | tt | extracted cells |
+| stretch: SNDR near Nyquist, 2,048 samples at 95.41 MHz | ≥ 47 dB | 47.43 dB (47.43–47.54) with a .noise estimate, 47.51 without | tt | model |
 | logic bench: every code and a seeded random sequence, RTL and gate level (logic_bench) | 0 failures | 0 | | Icarus, RTL and Yosys netlist |
 | reset test: unknown outputs after reset, RTL and gate level (logic_reset) | 0 | 0 | | Icarus, RTL and Yosys netlist |
 | routing violations after the kit's OpenROAD flow (flow_drc) | 0 | 0 | | routed ctrl |
-| setup and hold slack, slow and fast Liberty, 5 % derate | ≥ 0 ns | setup 0.043 ns, hold 0.022 ns | slow (setup), fast (hold) | routed ctrl, parasitics extracted |
+| setup and hold slack, slow and fast Liberty, 5 % derate | ≥ 0 ns | setup 0.080 ns, hold 0.107 ns | slow (setup), fast (hold) | routed ctrl, parasitics extracted |
 
 | row (the project's own) | limit | result | worst at | from |
 |---|---|---|---|---|
-| latch setup: code at every driver's latch before it opens | ≥ 0.5 ns | 0.86 ns | ss_cold | schematic + array |
-| latch hold: after it closes | ≥ 0.2 ns | 0.35 ns | ff_hot | schematic + array |
-| latch hold, DVDD 1.32 V with AVDD 3.0 V | ≥ 0.2 ns | 0.25 ns | ff_hot | schematic + array |
-| latch setup, DVDD 1.08 V with AVDD 3.6 V | ≥ 0.5 ns | 0.84 ns | ss_cold | schematic + array |
-| VLO's distance from its final level 1 us after release | ≤ 20 mV | 0.027 mV | ss_cold | schematic + array |
+| latch setup: code at every driver's latch before it opens | ≥ 0.5 ns | 0.78 ns | ss_cold | extracted cells |
+| latch hold: after it closes | ≥ 0.2 ns | 0.43 ns | ff_hot | extracted cells |
+| latch hold, DVDD 1.32 V with AVDD 3.0 V | ≥ 0.2 ns | 0.33 ns | ff_hot | extracted cells |
+| latch setup, DVDD 1.08 V with AVDD 3.6 V | ≥ 0.5 ns | 0.78 ns | ss_cold | extracted cells |
+| VLO's distance from its final level 1 us after release | ≤ 20 mV | 0.027 mV | ss_cold | extracted cells |
 | the model's full-scale current (model_full_scale) | 3.8–4.2 mA | 4.026–4.050 mA | ss_cold | model |
 | unary line against the mean line (`signoff/csarray.toml`, array alone) | ≤ 0.3 LSB | 0.194 LSB (0.069–0.194) | ss_cold, sample 7 | extracted array |
+| GP and GN cross below AVDD, unary switch pair as load (`signoff/swdrv.toml`) | ≤ 0.15 V | 0.016 V (0.012–0.016) | ff_hot | extracted swdrv |
+| output impedance at 23.4375 MHz (`signoff/cellsw.toml`): cellsw, cellsw8, cellsw4, cellsw2, cellsw1 | ≥ 63, 126, 252, 504, 1,008 kOhm | 969, 1,180, 1,671, 2,076, 2,367 kOhm | ff_hot, ss_cold | extracted switch cells |
+| CKB's fall after CLK's rise at ff, −40 C, AVDD 3.0 V, DVDD 1.32 V (`signoff/clkdrv.toml`) | ≤ 0.600 ns | 0.486 ns | | extracted clkdrv |
+| CKB's rise after CLK's fall at ss, 85 C, AVDD 3.6 V, DVDD 1.08 V (`signoff/clkdrv.toml`) | ≥ 0.834 ns | 0.907 ns | | extracted clkdrv |
 
-`signoff/csarray.toml` also passes the kit's DRC (no error), LVS against the xschem netlist and
-extraction. The four planted faults are caught in the same CI run: the cascode gates on VBN (full
-scale 2.995–3.087 mA on the transistors, and the same through the model's full-scale row), the
-pull-up's power-down switch left out of bias (860–1,508 uA in power-down), one unit's drain on its
-neighbour's line (LVS: W = 60 and 68 um against 64) and an off-by-one threshold in ctrl's decoder (568
-failed checks in the logic bench). After the wake-up, codes toggled about mid-scale match the reference
-run to 7e-7 LSB.
+Each drawn block's configuration also passes the kit's DRC (no error), LVS against its xschem netlist
+and extraction. clkdrv's two limits are derived in `signoff/clkdrv.toml` from the latch budget, the
+flow's arrival times and the window bench. The five planted faults are caught in the same CI run: the
+cascode gates on VBN (full scale 2.995–3.087 mA on the transistors, and the same through the model's
+full-scale row), the pull-up's power-down switch left out of bias (860–1,508 uA in power-down), one
+unit's drain on its neighbour's line in the array (LVS: S[2] and S[0] shorted), GP and GN crossed at
+the unary switch pair in cellsw (LVS) and an off-by-one threshold in ctrl's decoder (568 failed checks
+in the logic bench).
 
-The routed lines' skew from the flow's own timing report is 0.22 ns at the slow corner (arrivals 1.60
-to 2.09 ns after CLK) and 0.08 ns at the fast one (0.67 to 0.87 ns). Every line arrives inside the
-latches' window at ctrl's pins, 0.646 to 2.136 ns after CLK, which the window bench measures on the
-whole circuit (`make window`) and flow/ctrl.sdc holds as 0.65 to 2.13 ns. The latches remove that skew:
-the cells switch together on CLK's falling edge.
+The INL and DNL samples are other draws than in the schematic runs, not a better array: the kit's
+mismatch draws follow the device order of the netlist, and the extracted clkdrv, which comes before
+the array, has a device for every finger. The same array gave 0.377 LSB with the earlier draws.
 
-Only `SIGNOFF PASS` is signed off. `signoff/pending`, which CI prints, holds one item, the CI's CPU
-time (below).
+**Glitch impulse.** func prints the area between the output and an ideal step at every major carry
+of its code list. On the extracted cells at tt it is −0.010, −0.007 and −0.006 pV·s at 15→16, 31→32
+and 47→48, and −0.110 pV·s at the mid-scale carry 128→127 (−0.126 pV·s at ss_cold, the worst corner),
+against −0.009 pV·s for the mid-scale carry on the schematic cells. One LSB held for 1 ns is 0.78 pV·s
+here. The func bench runs at a 50 ps maximum step with reltol 1e-3 (its figure is a settled level),
+so these are coarse readings.
+
+**Own distortion.** The agreement row reads SFDR at 23.4375 MHz, which the record's quantisation sets,
+so the model bench prints each side's own distortion too: 74.4 / 86.6 / 79.6 dBc on the model against
+73.5 / 83.0 / 87.1 dBc on the transistors at tt / ss_cold / ff_hot, a difference of +0.9 / +3.6 /
+−7.5 dB. At 95.3125 MHz the own distortion is the bench's 50 ps step's as much as the circuit's: on
+the schematic cells it read 69.1 dBc at 50 ps and 78.6 dBc in a 10 ps run of the same deck (doc/
+design_review.rst, item 3). On the extracted cells it reads 58.7 dBc at 50 ps, now the largest spur;
+no 10 ps run of the extracted cells was made.
+
+The routed lines' skew from the flow's own timing report is 0.22 ns at the slow corner (arrivals 1.62
+to 2.10 ns after CLK) and 0.09 ns at the fast one (0.68 to 0.87 ns). Every line arrives inside the
+latches' window at ctrl's pins, 0.567 to 2.181 ns after CLK, which the window bench measures on the
+whole circuit with the drawn blocks extracted (`make window`) and flow/ctrl.sdc holds as 0.57 to 2.18
+ns, so 0.107 ns of hold and 0.080 ns of setup slack are left. The latches remove that skew: the cells
+switch together on CLK's falling edge, within 6.3 ps of each other (`make skew`, extracted cells).
+
+Only `SIGNOFF PASS` is signed off. `signoff/pending`, which CI prints, lists what is not met or not
+built yet: bias, rload, dac_core and the macro are not drawn (below).
 
 ![func at tt](doc/func_tt.png)
 ![sfdr23 at tt](doc/sfdr23_tt.png)
@@ -132,8 +159,9 @@ time (below).
 
 The curves come from the CI run's folders by `make plots` (doc/plots.py): the whole circuit's output
 through the func codes with its samples, the 23.4375 MHz spectrum, and the worst mismatch sample's INL
-and DNL at ss_cold, all from the schematic cells with the extracted array. SFDR and SNDR against output
-frequency come from the model at each corner (`make model-sweep`, doc/model_sweep.md).
+and DNL at ss_cold, all from the extracted cells (CI run of 96bbb76). SFDR and SNDR against output
+frequency come from the model at each corner (`make model-sweep`, doc/model_sweep.md, the CI run of
+c7d55a9 with the schematic cells; not run again).
 
 ## Running it
 
@@ -181,35 +209,48 @@ Tools it needs, all found on PATH:
 ## CPU time
 
 Each run is one process on one core (ngspice with one thread). The columns are the minutes from each
-run's start to its end in the CI run of commit 873cd45 (2026-12-22 21:34–22:02, 8 runs at a time on 8
-cores with nothing else running), close to CPU minutes. The whole `.ci/run` took 1,689 s and 172.8
-CPU-minutes (`time`, user and system). Later CI runs printed the same figures: c7d55a9 (22:10–22:36)
-in 1,542 s and 161.8 CPU-minutes, and eb1303c (22:55–23:21) in 1,537 s and 158.0.
+run's start to its end in the CI run of commit c6abdd6 (2026-12-23 04:41–05:12, 8 runs at a time on 8
+cores with nothing else running), close to CPU minutes. Every figure of that run is the same as in the
+run of 96bbb76 (values.csv compared). The whole `.ci/run` took 1,830 s and 182.4 CPU-minutes (`time`,
+user and system). The machine's yardstick, sfdr23 at tt run alone on the schematic cells, took 4.04
+CPU-minutes that day (5.3 on the day of the earlier table, so CPU-minutes from two days differ by up
+to that ratio). Every bench of signoff/monsteer.toml runs on the extracted swdrv, switch cells, clkdrv
+and array.
 
 | bench | circuit | tt | ss_cold | ff_hot | runs in CI | sum |
 |---|---|---|---|---|---|---|
-| static | dac_core + rload, 256-code staircase | 2.2–2.3 | 2.1–2.3 | 2.1–2.6 | 10 mismatch samples a corner | 67.7 |
-| fullscale | dac_core + rload, two operating points | 0.1 | 0.4 | 0.2 | 1 a corner | 0.6 |
-| func | monsteer, 36 clocks from reset | 2.9 | 2.8 (3.4 at AVDD 3.6, DVDD 1.08) | 2.8 (3.1 at AVDD 3.0, DVDD 1.32) | 5 | 15.0 |
-| sfdr23 | dac_core + rload, 132 samples, 50 ps, reltol 1e-3 | 5.3 | 4.8 | 5.1 | 1 a corner | 15.2 |
-| sfdr95 | monsteer, 135 samples, 50 ps | 15.7 | — | — | 1 (tt) | 15.7 |
-| wakeup | dac_core + rload, 0.24 us + 1.29 us | 8.1 | 8.3 | 8.3 | 1 a corner | 24.7 |
-| pdcurrent | monsteer, 2 us at 85 C, 5 ns step | 0.7 | 0.8 | 0.7 | 1 a corner | 2.3 |
-| vloloop | bias + array, 17 sinks, AC | 0.9 | 1.3 | 1.3 | 1 a corner | 3.4 |
-| model | dac_core staircase, AC and .noise, driver timing, Icarus, the sfdr23 deck again | 6.7 | 6.4 | 6.4 | 1 a corner | 19.4 |
-| modelfs | the dac_core staircase and the model's full scale | 0.4 | 0.7 | 0.5 | 1 a corner | 1.6 |
+| func (`make`) | monsteer, 36 clocks from reset | 2.4 (2.4 at AVDD 3.6, DVDD 1.08; 2.7 at AVDD 3.0, DVDD 1.32) | | | 3 | 7.5 |
+| static | dac_core + rload, 256-code staircase | 2.7–3.0 | 2.7–3.0 | 2.7–3.0 | 10 mismatch samples a corner | 86.0 |
+| fullscale | dac_core + rload, two operating points | 0.2 | 0.5 | 0.1 | 1 a corner | 0.8 |
+| func | monsteer, 36 clocks from reset | 2.7 | 2.5 (2.4 at AVDD 3.6, DVDD 1.08) | 2.5 (2.3 at AVDD 3.0, DVDD 1.32) | 5 | 12.4 |
+| sfdr23 | dac_core + rload, 132 samples, 50 ps, reltol 1e-3 | 4.8 | 4.9 | 4.7 | 1 a corner | 14.5 |
+| sfdr95 | monsteer, 135 samples, 50 ps | 12.7 | — | — | 1 (tt) | 12.7 |
+| wakeup | dac_core + rload, 0.24 us + 1.29 us | 7.3 | 7.1 | 8.0 | 1 a corner | 22.4 |
+| pdcurrent | monsteer, 2 us at 85 C, 5 ns step | 0.6 | 0.7 | 0.7 | 1 a corner | 2.0 |
+| vloloop | bias + array, 17 sinks, AC | 0.8 | 1.2 | 1.2 | 1 a corner | 3.1 |
+| model | dac_core staircase, AC and .noise, driver timing, Icarus, the sfdr23 deck again | 6.3 | 6.7 | 6.3 | 1 a corner | 19.3 |
+| modelfs | the dac_core staircase and the model's full scale | 0.5 | 0.7 | 0.5 | 1 a corner | 1.8 |
 | flow | ctrl through OpenROAD-flow-scripts, one core | 0.8 (no corners) | | | 1 | 0.8 |
 | logic | Icarus, ctrl and the model, RTL and gate level | under 0.1 (no corners) | | | 1 | under 0.1 |
-| faults | fullscale, modelfs and pdcurrent at every corner, patched, and the logic bench | | | | 10 | about 4.5 |
-| csarray.toml | DRC, LVS, extraction, 30 array runs, the LVS fault | | | | 1 | about 1.5 |
+| faults | fullscale, modelfs and pdcurrent at every corner, patched, and the logic bench | | | | 10 | about 4 |
+| csarray.toml | DRC, LVS, extraction, 30 array runs, the LVS fault | | | | 1 | about 1 |
+| swdrv.toml, cellsw.toml, clkdrv.toml | DRC, LVS, extraction, 3 + 15 + 2 short runs, cellsw's LVS fault | under 0.1 a run | | | 3 | about 1 |
 
-The whole CI is 158 to 173 CPU-minutes, inside the 200 that a 2-core machine can finish in CI's 120
-minutes, but over the 150 held for it. It stands in signoff/pending (ci_cpu). Static, with its 30
-runs, is 40 % of it, and the model bench, which runs the sfdr23 deck again, 11 %. The same benches
-took 168 CPU-minutes before the model and the flow, in the CI run of 8e92f18 on a slower day of the
-machine (static 87 minutes then, 68 now).
+The whole CI is 182 CPU-minutes, inside the 200 that a 2-core machine can finish in CI's 120 minutes,
+but over the 160 aimed at. It stands in signoff/pending (ci_cpu). Static, with its 30 runs, is 47 % of
+it. Before the cell row went into the benches, sfdr23 and two static samples were run at tt on the
+extracted swdrv and switch cells against the schematic cells, one process at a time beside other work:
+sfdr23 took 297 against 242 CPU-seconds and static 147 against 120 a sample, ×1.23 both. Scaled by the
+yardsticks, the earlier CI's 158 CPU-minutes were about 120 on this day's machine, so the projection was
+120 × 1.23 plus the README's func run, about 160 CPU-minutes. The CI came out at 182: the drawn clkdrv
+and the level shifter's wider devices came after the projection, and 8 runs at a time take about 15 %
+more than one alone (static 2.45 CPU-minutes a sample alone, 2.7 to 3.0 in CI). Two levers were tried.
+The decks already save only the nodes they read, so saved nodes offered nothing. Dropping the cells'
+coupling capacitances under 0.5 fF moved sfdr23's own distortion from 70.9 to 75.0 dBc and its delay
+by 22 ps, and halved the 1-unit cell's skew (5.2 to 2.7 ps at tt), so it was not taken
+(doc/results.md).
 
-Outside CI: drv 1–2 minutes, vlo about 15, skew about 3, vlostep under 1, window about 3 a crossing,
+Outside CI: drv 1–2 minutes, vlo about 10, skew about 3, vlostep under 1, window about 3 a crossing,
 `make model-sweep` about 19 for the model bench and 7 for the sweep.
 
 ## Where things are

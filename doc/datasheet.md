@@ -56,49 +56,52 @@ The three corners that every figure below was run at are tt (3.3 V, 1.2 V, 27 °
 
 ## Electrical characteristics
 
-Every figure was printed by `signoff run` in CI. "schematic + array" means the schematic cells with the
-drawn unit array extracted (capacitance only); "model" means the real-number model with parameters from
-block runs at the same corner. Mismatch rows take the worst of 10 fixed-seed samples a corner.
+"extracted cells" means swdrv, the five switch cells, clkdrv and the unit array simulated from their
+drawn layouts, extracted with capacitance only, with bias and rload as schematics and the routes
+between the blocks as wire estimates; "model" means the real-number model with parameters from block
+runs at the same corner. Mismatch rows take the worst of 10 fixed-seed samples a corner.
 
 | parameter | condition | limit | tt | ss_cold | ff_hot | from |
 |---|---|---|---|---|---|---|
 | resolution | | | 8 bits | | | |
-| INL, endpoint fit | 10 mismatch samples, worst | ≤ 0.7 LSB | 0.342 | 0.377 | 0.313 | schematic + array |
-| DNL | the same runs | ≤ 0.5 LSB | 0.207 | 0.230 | 0.188 | schematic + array |
-| full-scale current | codes 0 and 255 | 3.8–4.2 mA | 4.035 | 4.026 | 4.050 | schematic + array |
-| SFDR, 23.4375 MHz | 128 coherent samples, full scale | ≥ 50 dBc | 61.30 | 61.32 | 61.40 | schematic + array |
+| INL, endpoint fit | 10 mismatch samples, worst | ≤ 0.7 LSB | 0.231 | 0.251 | 0.214 | extracted cells |
+| DNL | the same runs | ≤ 0.5 LSB | 0.161 | 0.177 | 0.148 | extracted cells |
+| full-scale current | codes 0 and 255 | 3.8–4.2 mA | 4.035 | 4.026 | 4.050 | extracted cells |
+| SFDR, 23.4375 MHz | 128 coherent samples, full scale | ≥ 50 dBc | 61.38 | 61.40 | 61.46 | extracted cells |
 | the same, ideal 8-bit codes of that record | | | 61.38 | 61.38 | 61.38 | the codes |
-| the same, the DAC's own distortion | largest harmonic of output less ideal codes | | 77.5 | 77.5 | 79.3 | schematic + array |
-| SNDR, 23.4375 MHz | the same record | | 52.09 dB | 52.13 dB | 52.14 dB | schematic + array |
-| SFDR, 95.3125 MHz (stretch) | through ctrl | ≥ 45 dBc | 58.63 | | | schematic + array |
-| SNDR near Nyquist (stretch) | 2,048 samples at 95.41 MHz, .noise estimate added | ≥ 47 dB | 47.54 | 47.55 | 47.56 | model |
-| the same without the noise estimate | | | 47.63 | 47.63 | 47.65 | model |
-| model against transistors, SFDR at 23.4 MHz | the sfdr23 record on both | ≤ 3 dB | 0.023 | 0.089 | 0.018 | model and schematic + array |
+| the same, the DAC's own distortion | largest harmonic of output less ideal codes | | 73.5 | 83.0 | 87.1 | extracted cells |
+| the same, the model's own distortion | the same record on the model | | 74.4 | 86.6 | 79.6 | model |
+| SNDR, 23.4375 MHz | the same record | | 52.08 dB | 52.10 dB | 52.11 dB | extracted cells |
+| SFDR, 95.3125 MHz (stretch) | through ctrl, 50 ps maximum step | ≥ 45 dBc | 58.69 | | | extracted cells |
+| the same, the DAC's own distortion | 50 ps maximum step | | 58.69 | | | extracted cells |
+| SNDR near Nyquist (stretch) | 2,048 samples at 95.41 MHz, .noise estimate added | ≥ 47 dB | 47.43 | 47.54 | 47.51 | model |
+| the same without the noise estimate | | | 47.51 | 47.62 | 47.60 | model |
+| model against transistors, SFDR at 23.4 MHz | the sfdr23 record on both | ≤ 3 dB | 0.040 | 0.058 | 0.059 | model and extracted cells |
 | model's full-scale current | codes 0 and 255 | 3.8–4.2 mA | 4.035 | 4.026 | 4.050 | model |
-| power | 200 MS/s, 95.3125 MHz tone | ≤ 32 mW | 19.10 | | | schematic + array |
-| power-down AVDD current | 85 °C, clock stopped | ≤ 2 uA | 0.033 | 0.024 | 0.050 | schematic + array |
-| wake-up to 0.5 LSB of mid-scale | PD released, clock running | ≤ 1 us | 0.141 | 0.146 | 0.146 | schematic + array |
-| VLO 1 us after PD release, from its final level | | ≤ 20 mV | 0.005 | 0.027 | 0.002 | schematic + array |
-| whole circuit, worst sampled error | 32 codes at 200 MS/s from reset | ≤ 1 LSB | 0.013 | 0.015 | 0.013 | schematic + array |
-| latch setup margin | | ≥ 0.5 ns | 1.47 | 0.86 | 1.79 | schematic + array |
-| latch hold margin | | ≥ 0.2 ns | 0.64 | 1.18 | 0.35 | schematic + array |
-| latch hold, DVDD 1.32 V with AVDD 3.0 V | | ≥ 0.2 ns | | | 0.25 | schematic + array |
-| latch setup, DVDD 1.08 V with AVDD 3.6 V | | ≥ 0.5 ns | | 0.84 | | schematic + array |
-| VLO loop, worst phase margin | boost conducting | ≥ 45° | 61.5 | 60.7 | 61.7 | schematic + array |
-| unary line against the mean line | array alone, 10 samples | ≤ 0.3 LSB | 0.176 | 0.194 | 0.161 | extracted array |
-| logic bench, failed checks | every code and a random sequence | 0 | 0 | | | Icarus, RTL and gate level |
+| glitch impulse, mid-scale carry 128 → 127 | func codes, differential output | | −0.110 pV·s | −0.126 pV·s | −0.110 pV·s | extracted cells |
+| glitch impulse, carries 15 → 16, 31 → 32, 47 → 48 | the same | | −0.010, −0.007, −0.006 pV·s | 0.002, 0.010, 0.012 pV·s | 0.011, 0.013, 0.014 pV·s | extracted cells |
+| cell-to-cell switching skew | delivered charge, binary against unary cells | ≤ 10 ps | 5.2 | 6.3 | 4.5 | extracted cells (`make skew`) |
+| power | 200 MS/s, 95.3125 MHz tone | ≤ 32 mW | 20.17 | | | extracted cells |
+| power-down AVDD current | 85 °C, clock stopped | ≤ 2 uA | 0.032 | 0.022 | 0.050 | extracted cells |
+| wake-up to 0.5 LSB of mid-scale | PD released, clock running | ≤ 1 us | 0.141 | 0.146 | 0.146 | extracted cells |
 | unknown outputs after reset | | 0 | 0 | | | Icarus, RTL and gate level |
 | ctrl routed: violations | kit's OpenROAD flow | 0 | 0 | | | routed ctrl |
-| ctrl routed: setup and hold slack | slow and fast Liberty, 5 % derate | ≥ 0 ns | setup 0.043 (slow), hold 0.022 (fast) | | | routed ctrl, parasitics extracted |
-| array size | | | 101.65 × 168.27 um | | | drawn |
+| ctrl routed: setup and hold slack | slow and fast Liberty, 5 % derate | ≥ 0 ns | setup 0.080 (slow), hold 0.107 (fast) | | | routed ctrl, parasitics extracted |
+| layout | csarray, swdrv, each switch cell, clkdrv | | 101.65 × 168.27, 12.00 × 25.00, 12.00 × 20.60, 25.08 × 33.20 um | | | drawn |
 
-All rows come from the CI run of commit 873cd45 (`bash .ci/run` on a clean clone with an empty HOME,
-2026-12-22 21:34–22:02; the run of c7d55a9 printed the same figures). The drawn array also passes the kit's DRC with no error and matches its
-schematic in LVS. The 23.4 MHz figure is set by the record's own quantisation (the ideal codes give
-61.38 dBc), so the DAC's own distortion is given beside it. The transistor SNDR figures are noiseless,
-because ngspice's devices are silent in transient. The model's near-Nyquist SNDR adds the output noise
-of one .noise run at code 0 (28.6 uV rms from fs/2048 to fs/2 at tt), where the bias noise reaches the
-output at full scale, so the estimate is the upper end over the codes.
+All rows come from the CI run of commit 96bbb76 (`bash .ci/run` on a clean clone with an empty HOME,
+2026-12-23 03:59–04:40), except the skew, from `make skew` on the same tree. Every drawn block also
+passes the kit's DRC with no error and matches its schematic in LVS. The 23.4 MHz figure is set by the
+record's own quantisation (the ideal codes give 61.38 dBc), so the DAC's own distortion is given beside
+it. At 95.3125 MHz the own distortion also carries the bench's 50 ps step: on the schematic cells it
+read 69.1 dBc at 50 ps and 78.6 dBc in a 10 ps run of the same deck; no 10 ps run of the extracted
+cells was made. The glitch impulse is the area between V(OUTN) − V(OUTP) and an ideal step placed at
+CLK's falling edge plus the switching delay, read from the func run (50 ps maximum step, reltol 1e-3,
+so a coarse reading); 1 LSB held for 1 ns is 0.78 pV·s. On the schematic cells the mid-scale carry
+read −0.009 pV·s. The transistor SNDR figures are noiseless, because ngspice's devices are silent in
+transient. The model's near-Nyquist SNDR adds the output noise of one .noise run at code 0 (28.6 uV rms
+from fs/2048 to fs/2 at tt), where the bias noise reaches the output at full scale, so the estimate is
+the upper end over the codes.
 
 ## Interface timing
 
@@ -106,8 +109,8 @@ output at full scale, so the estimate is the upper end over the codes.
 |---|---|---|---|
 | D setup time to CLK rising | −0.70 ns | −0.31 ns | routed ctrl, OpenSTA, 5 % derate (`make input-timing`) |
 | D hold time after CLK rising | 0.99 ns | 0.42 ns | the same |
-| CLK rising to T/B at ctrl's pins | 1.60–2.09 ns | 0.67–0.87 ns | routed ctrl, flow bench |
-| latches' window at ctrl's pins (0.5 ns setup and 0.2 ns hold margin kept) | until 2.136 ns | from 0.646 ns | window bench, schematic + array |
+| CLK rising to T/B at ctrl's pins | 1.62–2.10 ns | 0.68–0.87 ns | routed ctrl, flow bench |
+| latches' window at ctrl's pins (0.5 ns setup and 0.2 ns hold margin kept) | until 2.181 ns | from 0.567 ns | window bench, extracted cells |
 | latency | 1 clock | | func |
 
 A negative setup time means that D may settle after CLK's rise. The register's clock passes a launch
@@ -118,8 +121,9 @@ crossings that bound it for those corners: ff devices at −40 °C with DVDD 1.3
 clock driver (AVDD 3.0 V), and ss devices at 85 °C with DVDD 1.08 V against the fastest (AVDD 3.6 V).
 The code registered on a rising edge of CLK reaches the output from the next falling edge, and is
 sampled at the rising edge after that. The D times come from `make input-timing` on the block routed by
-`make flow`, and the window from `make window`, both run once on the ctrl of commit 089e3c7, which CI's
-run of 873cd45 holds unchanged. The T/B arrivals are CI's flow bench.
+`make flow`, run once on the ctrl of commit 089e3c7 (the flow's output constraints have changed since,
+so they were not run again), and the window from `make window` on the tree of CI's run of 96bbb76. The
+T/B arrivals are that run's flow bench.
 
 ## Power-down and wake-up
 
@@ -140,9 +144,11 @@ the wakeup row.
 ![wake-up at the three corners](wakeup.png)
 ![whole circuit at tt](func_tt.png)
 ![the drawn unit array](csarray.png)
+![one driver on its switch cell, as the cell row places them](cellrow.png)
 
 `make plots` (doc/plots.py) draws the transistor curves from the CI run's folders: INL and DNL, both
-spectra, the wake-up and the whole circuit, all schematic cells with the extracted array. The curve
+spectra, the wake-up and the whole circuit, all from the extracted cells (CI run of 96bbb76). The curve
 against frequency is the model at each corner (`make model-sweep`, doc/model_sweep.md), 1,024 coherent
-samples a point, from the model runs of CI's run of c7d55a9. Its 95.3125 MHz point on the sfdr95 vector
-gives 58.76 dBc against 58.63 dBc from the transistors at tt in the same CI run.
+samples a point, from the model runs of CI's run of c7d55a9, with the schematic cells (not run again).
+Its 95.3125 MHz point on the sfdr95 vector gave 58.76 dBc against 58.63 dBc from the transistors at tt
+in that CI run.

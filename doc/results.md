@@ -1,128 +1,191 @@
 # Figures of the last runs
 
-The cells are simulated from their schematics (xschem leaf cells, the hand-written levels above, the
-synthesised logic on the kit's standard-cell netlists), and the unit array from its drawn layout,
-extracted with capacitance only ("schematic + array"). Block benches that say "schematic" ran with the
-array's schematic. Figures marked "model" come from the real-number model (model/monsteer.sv) with
-its parameters from block runs at the same corner. Each table names the command that printed it.
+The drawn blocks (the unit array csarray, the driver swdrv, the five switch cells and the clock driver
+clkdrv) are simulated from their layouts, extracted by Magic with capacitance only; bias, rload and the
+hand-written levels above the leaves are schematics, and the routes between the blocks carry estimated
+wire loads ("extracted cells"). Sections that say "schematic + array" ran with the schematic cells and
+only the array extracted, before the cell row was drawn. Figures marked "model" come from the
+real-number model (model/monsteer.sv) with its parameters from block runs at the same corner. Each
+table names the command that printed it.
 
 ## The specification's rows (CI)
 
-Run: `bash .ci/run` on a clean clone of commit 873cd45 with an empty HOME, 2026-12-22 21:34–22:02,
-1,689 s and 172.8 CPU-minutes in all; verdict SIGNOFF PASS for csarray and for monsteer. A second run, of commit
-c7d55a9 (22:10–22:36, 1,542 s, 161.8 CPU-minutes), printed every figure the same. Each cell is
-the worst over the run's points at that corner (10 mismatch samples for INL and DNL). The earlier
-runs of fd0e0de, b020c18 and 8e92f18, before the model, the flow and ctrl's launch and t14 changes,
-printed the same figures except those marked †, which moved with ctrl (their earlier values in
-brackets).
+Run: `bash .ci/run` on a clean clone of commit 96bbb76 with an empty HOME, 2026-12-23 03:59–04:40,
+2,474 s and 210 CPU-minutes in all (other simulations ran beside it for its first 25 minutes, see the
+CPU section); every configuration ends in SIGNOFF PASS: cellsw, clkdrv, csarray, monsteer and
+swdrv. Each cell is the worst over the run's points at that corner (10 mismatch samples for INL and
+DNL). Figures in brackets are the schematic + array ones of the CI run of 873cd45.
 
 | row | limit | tt | ss_cold | ff_hot | from |
 |---|---|---|---|---|---|
-| inl (LSB) | ≤ 0.7 | 0.342 | 0.377 | 0.313 | schematic + array |
-| dnl (LSB) | ≤ 0.5 | 0.207 | 0.230 | 0.188 | schematic + array |
-| sfdr23 (dBc) | ≥ 50 | 61.30 | 61.32 | 61.40 | schematic + array |
+| inl (LSB) | ≤ 0.7 | 0.231 | 0.251 (0.377) | 0.214 | extracted cells |
+| dnl (LSB) | ≤ 0.5 | 0.161 | 0.177 (0.230) | 0.148 | extracted cells |
+| sfdr23 (dBc) | ≥ 50 | 61.38 (61.30) | 61.40 | 61.46 | extracted cells |
 | sfdr23: the ideal held vector (dBc, printed) | | 61.38 | 61.38 | 61.38 | the codes |
-| sfdr23: the DAC's own distortion (dBc, printed) | | 77.48 | 77.52 | 79.25 | schematic + array |
-| sfdr23's SNDR (dB, printed) | | 52.09 | 52.13 | 52.14 | schematic + array |
-| full_scale (mA), codes 0 and 255 | 3.8–4.2 | 4.035 | 4.026 | 4.050 | schematic + array |
-| wakeup (us) | ≤ 1 | 0.141 | 0.146 | 0.146 | schematic + array |
-| toggled codes after the wake-up against the reference (LSB, printed) | | 3e-7 | 7e-7 | 2e-7 | schematic + array |
-| pd_current at 85 C (uA) | ≤ 2 | 0.033 | 0.024 | 0.050 | schematic + array |
-| power (mW) | ≤ 32 | 19.10 | | | schematic + array |
-| sfdr95 (dBc, stretch) † | ≥ 45 | 58.63 (58.54); ideal vector 58.90, own distortion 69.13, SNDR 48.73 dB | | | schematic + array |
-| func_tt / func (LSB) | ≤ 1 | 0.013 | 0.015 | 0.013 | schematic + array |
-| vlo_stability (deg) | ≥ 45 | 61.5 | 60.7 | 61.7 | schematic + array |
-| latch_setup (ns) † | ≥ 0.5 | 1.47 (1.51) | 0.86 (0.92) | 1.79 (1.80) | schematic + array |
-| latch_hold (ns) † | ≥ 0.2 | 0.64 (0.61) | 1.18 (1.14) | 0.35 (0.33) | schematic + array |
-| latch_hold_fast_logic (ns), AVDD 3.0 V, DVDD 1.32 V † | ≥ 0.2 | | | 0.25 (0.23) | schematic + array |
-| latch_setup_slow_logic (ns), AVDD 3.6 V, DVDD 1.08 V † | ≥ 0.5 | | 0.84 (0.89) | | schematic + array |
-| vlo_wake (mV) | ≤ 20 | 0.005 | 0.027 | 0.002 | schematic + array |
-| model_agreement (dB) | ≤ 3 | 0.023 | 0.089 | 0.018 | model and schematic + array |
-| sfdr23 on the model / on the transistors (dBc, printed) | | 61.32 / 61.30 | 61.41 / 61.32 | 61.38 / 61.40 | model, schematic + array |
-| sndr_model (dB, stretch), 2,048 samples at 95.41 MHz, .noise estimate added | ≥ 47 | 47.54 | 47.55 | 47.56 | model |
-| the same without the noise estimate (dB, printed) | | 47.63 | 47.63 | 47.65 | model |
+| sfdr23: the DAC's own distortion (dBc, printed) | | 73.55 (77.48) | 82.97 (77.52) | 87.11 (79.25) | extracted cells |
+| sfdr23's SNDR (dB, printed) | | 52.08 | 52.10 | 52.11 | extracted cells |
+| full_scale (mA), codes 0 and 255 | 3.8–4.2 | 4.035 | 4.026 | 4.050 | extracted cells |
+| wakeup (us) | ≤ 1 | 0.141 | 0.146 | 0.146 | extracted cells |
+| toggled codes after the wake-up against the reference (LSB, printed) | | 4e-6 | 8e-7 | 1e-7 | extracted cells |
+| pd_current at 85 C (uA) | ≤ 2 | 0.032 | 0.022 | 0.050 | extracted cells |
+| power (mW) | ≤ 32 | 20.17 (19.10) | | | extracted cells |
+| sfdr95 (dBc, stretch) | ≥ 45 | 58.69 (58.63); ideal vector 58.90, own distortion 58.69 (69.13), SNDR 48.19 dB | | | extracted cells |
+| func_tt / func (LSB) | ≤ 1 | 0.011 | 0.016 | 0.010 | extracted cells |
+| glitch impulse at 15→16, 31→32, 47→48, 128→127 (pV·s, printed by func) | | −0.010, −0.007, −0.006, −0.110 | 0.002, 0.010, 0.012, −0.126 | 0.011, 0.013, 0.014, −0.110 | extracted cells |
+| vlo_stability (deg) | ≥ 45 | 61.5 | 60.7 | 61.7 | extracted cells |
+| latch_setup (ns) | ≥ 0.5 | 1.41 | 0.78 (0.86) | 1.73 | extracted cells |
+| latch_hold (ns) | ≥ 0.2 | 0.70 | 1.25 | 0.43 (0.35) | extracted cells |
+| latch_hold_fast_logic (ns), AVDD 3.0 V, DVDD 1.32 V | ≥ 0.2 | | | 0.33 (0.25) | extracted cells |
+| latch_setup_slow_logic (ns), AVDD 3.6 V, DVDD 1.08 V | ≥ 0.5 | | 0.78 (0.84) | | extracted cells |
+| vlo_wake (mV) | ≤ 20 | 0.005 | 0.027 | 0.002 | extracted cells |
+| model_agreement (dB) | ≤ 3 | 0.040 | 0.058 | 0.059 | model and extracted cells |
+| sfdr23 on the model / on the transistors (dBc, printed) | | 61.34 / 61.38 | 61.35 / 61.40 | 61.40 / 61.46 | model, extracted cells |
+| own distortion at 23.4375 MHz on the model / on the transistors, and their difference (dBc, dB, printed) | | 74.41 / 73.55, +0.86 | 86.61 / 82.97, +3.64 | 79.64 / 87.11, −7.47 | model, extracted cells |
+| sndr_model (dB, stretch), 2,048 samples at 95.41 MHz, .noise estimate added | ≥ 47 | 47.43 | 47.54 | 47.51 | model |
+| the same without the noise estimate (dB, printed) | | 47.51 | 47.62 | 47.60 | model |
 | model_full_scale (mA) | 3.8–4.2 | 4.035 | 4.026 | 4.050 | model |
 | logic_bench (failed checks), logic_reset (unknowns) | 0 | 0, 0 | | | Icarus, RTL and Yosys netlist |
 | flow_drc (violations) | 0 | 0 | | | routed ctrl |
-| setup_slack / hold_slack (ns), slow and fast Liberty, 5 % derate | ≥ 0 | 0.043 / 0.022 | | | routed ctrl |
+| setup_slack / hold_slack (ns), slow and fast Liberty, 5 % derate | ≥ 0 | 0.080 / 0.107 (0.043 / 0.022) | | | routed ctrl |
+
+The INL and DNL samples are other draws than before, not a better array. The kit's mismatch draws
+follow the order of the devices in the netlist, and the extracted clkdrv, which comes before the array
+in dac_core, has a device for every finger where its schematic had one for every transistor. So seed k
+gives the array's units other draws: the worst of 10 samples is 0.251 LSB now, against 0.377 LSB for
+other draws of the same array. With only swdrv and the switch cells extracted (clkdrv, which comes
+before the array, still a schematic) the first tt sample gave 0.143 LSB against 0.142 on the schematic
+cells (`signoff sim ... static --corner tt --samples 2`, this day).
 
 The ideal held vector is the sfdr23 codes held for one sample each; the DAC's own distortion is the
 largest of harmonics 2 to 10 of the output less that vector, scaled and delayed to the output (measure/
-sfdr.py). So the sfdr23 figure is the vector's quantisation, and the DAC's own distortion is about 16 dB
-below it. The wake-up output is back at the reference level to 1e-6 LSB: once every node has settled,
-the wake-up run and the PD-low reference reach the same operating point. No bench fell back to a
-transient operating point.
+sfdr.py), so the sfdr23 figure is the vector's quantisation. At 95.3125 MHz the own distortion of the
+extracted cells, 58.69 dBc, is now the largest spur, about 10 dB below the schematic cells' figure at
+the same 50 ps step. The glitch impulse is the area between the output (V(OUTN) − V(OUTP)) and an
+ideal step at CLK's falling edge plus the switching delay, from the sample before the step to the one
+after; at 128→127 it is ten times the schematic cells' −0.009 pV·s (func at tt, this day), while the
+three upward carries stay near 0.01 pV·s. Where it comes from is not traced yet. The wake-up output
+is back at the reference level to 1e-6 LSB.
 
 ### The model's parameters (model bench, same CI run)
 
-Every model run takes them from its own block runs: dac_core with the extracted array, one line steered
-at a time (currents, output conductance, load), an AC and a .noise run at code 0, and a driver run for
-the switch timing.
+Every model run takes them from its own block runs: dac_core with the drawn blocks extracted, one
+line steered at a time (currents, output conductance, load), an AC and a .noise run at code 0, and a
+driver run for the switch timing.
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | full scale of the cells (mA) | 4.035 | 4.026 | 4.050 |
-| cells superposed against the measured currents (LSB) | 0.022 | 0.022 | 0.020 |
+| cells superposed against the measured currents (LSB) | 0.025 | 0.021 | 0.015 |
 | load per side (ohm) | 50.01 | 54.40 | 45.64 |
-| output capacitance per side, with the bench's 2 pF (pF) | 2.13 / 2.17 | 2.14 / 2.17 | 2.12 / 2.16 |
-| unary cell's largest output conductance (uS) | 0.037 | 0.036 | 0.039 |
-| unary cell's switching delay after CLK's fall (ns) | 0.83 | 1.06 | 0.71 |
-| unary cell's current rise, 10–90 % (ps) | 107 | 132 | 88 |
-| the crossing's overlap (ps) | 3.9 | 1.2 | 7.9 |
-| output noise, fs/2048 to fs/2 (uV rms) | 28.6 | 28.6 | 27.6 |
+| output capacitance per side, with the bench's 2 pF (pF) | 2.12 / 2.10 | 2.12 / 2.10 | 2.12 / 2.10 |
+| unary cell's largest output conductance (uS) | 0.060 (0.037) | 0.058 | 0.060 |
+| unary cell's switching delay after CLK's fall (ns) | 0.89 (0.83) | 1.15 | 0.76 |
+| unary cell's current rise, 10–90 % (ps) | 159 (107) | 194 | 134 |
+| the crossing's overlap (ps) | −1.5 (3.9) | −3.5 | 2.3 |
+| output noise, fs/2048 to fs/2 (uV rms) | 28.6 | 28.6 | 27.7 |
 
 ### The logic's flow (flow bench, same CI run)
 
 | figure | slow (1.08 V, 125 C) | fast (1.32 V, −40 C) |
 |---|---|---|
-| setup slack (ns), 5 % derate | 0.043 | 1.262 |
-| hold slack (ns), 5 % derate | 0.954 | 0.022 |
-| T/B arrival after CLK (ns) | 1.60–2.09 | 0.67–0.87 |
-| line skew (ns) | 0.22 | 0.08 |
+| setup slack (ns), 5 % derate | 0.080 | 1.307 |
+| hold slack (ns), 5 % derate | 1.046 | 0.107 |
+| T/B arrival after CLK (ns) | 1.62–2.10 | 0.68–0.87 |
+| line skew (ns) | 0.22 | 0.09 |
 
-The routed netlist holds Yosys's 94 cells by name and type, and the router reports no violation. The
-output constraints are the latches' window at ctrl's pins, from the window bench below.
+The output constraints are the latches' window at ctrl's pins (below), 0.57 to 2.18 ns, with 30 fF of
+load on each line (was 0.65 to 2.13 ns and 25 fF).
 
-### The latches' window at ctrl's pins (`make window`, schematic + array)
+### The latches' window at ctrl's pins (`make window`)
 
-Run once on the ctrl of commit 089e3c7 (CI's 873cd45 holds it unchanged). The window is the earliest
-arrival that keeps the 0.2 ns hold margin and the latest that keeps the 0.5 ns setup margin, over
-every line and edge of the func codes, counted from CLK's rise at ctrl's pin.
+The window is the earliest arrival that keeps the 0.2 ns hold margin and the latest that keeps the
+0.5 ns setup margin, over every line and edge of the func codes, counted from CLK's rise at ctrl's pin.
 
-| crossing | earliest allowed (ns) | latest allowed (ns) | lines arrive (ns) |
+| run | fast crossing: earliest allowed (ns) | slow crossing: latest allowed (ns) | lines arrive, fast / slow (ns) |
 |---|---|---|---|
-| ff, −40 C, AVDD 3.0 V, DVDD 1.32 V (fast logic, slow clock driver) | 0.646 | 2.223 | 0.697–0.843 |
-| ss, 85 C, AVDD 3.6 V, DVDD 1.08 V (slow logic, fast clock driver) | 0.499 | 2.136 | 1.638–1.969 |
+| schematic + array, first clkdrv (ctrl of 089e3c7) | 0.646 | 2.136 | 0.697–0.843 / 1.638–1.969 |
+| schematic cells, clkdrv's pull-downs widened (hand runs of the same bench) | 0.577 | 2.178 | 0.703–0.836 / 1.630–1.961 |
+| extracted cells, first level shifter (this day) | 0.569 | 1.815 | 0.691–0.832 / 1.634–1.962 |
+| extracted cells, level shifter at 8 / 0.5 um (this day, in flow/ctrl.sdc) | 0.567 | 2.181 | 0.695–0.837 / 1.642–1.969 |
 
-Before ctrl's change (launch buffer buf_2, t14 on a nand2) the same crossings gave 0.645 and 2.136 ns
-with lines at 0.674–0.829 and 1.564–1.917 ns (hand runs of the same deck). D's setup and hold time at
-ctrl's pins, from `make input-timing` on the routed block of the same ctrl: setup −0.70 ns (slow) and
-−0.31 ns (fast), hold 0.99 ns (slow) and 0.42 ns (fast), with the 5 % derate.
+The crossings are ff, −40 C, AVDD 3.0 V, DVDD 1.32 V (fast logic, slow clock driver) and ss, 85 C,
+AVDD 3.6 V, DVDD 1.08 V (slow logic, fast clock driver). D's setup and hold time at ctrl's pins, from
+`make input-timing` on the routed block of ctrl 089e3c7: setup −0.70 ns (slow) and −0.31 ns (fast),
+hold 0.99 ns (slow) and 0.42 ns (fast), with the 5 % derate (not run again).
 
-### The drawn array alone (`signoff/csarray.toml`, same CI run)
+### The drawn blocks alone (their configurations, same CI run)
 
-| check | result |
-|---|---|
-| DRC, the kit's KLayout deck | no error |
-| LVS against build/netlist/csarray.spice | match: 263 devices and 22 ports (360 extracted, the 97 shorted dummies dropped) |
-| extraction | capacitance only, 2,754 fF of wiring; area 17,104 um² (101.65 × 168.27 um) |
-| unary_lines: worst unary line against the mean line (LSB), limit 0.3 | 0.176 (tt) / 0.194 (ss_cold) / 0.161 (ff_hot), worst of 10 samples |
-| planted fault: one unit's drain on its neighbour's line | caught by LVS (W = 60 and 68 um against 64) |
+Each configuration runs the kit's KLayout DRC (no error in any), LVS against the block's xschem netlist
+(match in each), a capacitance-only extraction, and its rows at their corners.
 
-The row's limit: with an endpoint fit, the INL at the middle unary step is 1.94 line sigmas, so the
-0.6 LSB INL budget at 3 sigma allows 0.103 LSB a line; no line may then be off by 0.3 LSB.
+| block | row | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| csarray | unary_lines: worst unary line against the mean line (LSB), 10 samples | ≤ 0.3 | 0.176 | 0.194 | 0.161 |
+| swdrv | crossing: GP and GN below AVDD, the worse direction (V), unary switch pair as load | ≤ 0.15 | 0.0136 | 0.0119 | 0.0157 |
+| cellsw | output impedance at 23.4375 MHz (kOhm) | ≥ 63 | 972 | 975 | 969 |
+| cellsw8 | the same | ≥ 126 | 1,188 | 1,180 | 1,194 |
+| cellsw4 | the same | ≥ 252 | 1,679 | 1,671 | 1,686 |
+| cellsw2 | the same | ≥ 504 | 2,082 | 2,076 | 2,087 |
+| cellsw1 | the same | ≥ 1,008 | 2,370 | 2,367 | 2,373 |
+| clkdrv | ckb_fall_delay: CLK's rise to CKB's fall (ns), ff, −40 C, AVDD 3.0 V, DVDD 1.32 V | ≤ 0.600 | | | 0.486 |
+| clkdrv | ckb_rise_delay: CLK's fall to CKB's rise (ns), ss, 85 C, AVDD 3.6 V, DVDD 1.08 V | ≥ 0.834 | | 0.907 | |
+
+| block | extracted wiring (fF) | size (um) |
+|---|---|---|
+| csarray | 2,754 | 101.65 × 168.27 |
+| swdrv | 52.2 | 12.00 × 25.00 |
+| cellsw, cellsw8, cellsw4, cellsw2, cellsw1 | 25.1, 19.6, 15.8, 14.5, 13.9 | 12.00 × 20.60 each |
+| clkdrv | 72.2 | 25.08 × 33.20 |
+
+The switch cells' impedance on their schematics (`signoff sim signoff/cellsw.toml zout --schematic`,
+tt) is 1,195 / 1,857 / 3,595 / 7,088 / 13,706 kOhm; about 2.6 fF of IOP wiring (the Metal4 rails'
+coupling to AVSS and ION) sets the extracted figures, which is why they hardly move over the corners.
+clkdrv's limits are derived in signoff/clkdrv.toml from the latch budget, the flow's arrivals and the
+window above.
 
 ### Planted faults (same CI run)
 
 | fault | caught by | figure |
 |---|---|---|
-| cascode gates on VBN along every cell instance of dac_core | full_scale | 3.04 / 2.99 / 3.09 mA at tt / ss_cold / ff_hot (2.995 to 3.087 in the run of 873cd45) |
-| the pull-up's power-down switch (MPUS) left out of bias | pd_current | 1,156 / 860 / 1,508 uA at 85 C |
-| one unit's drain on its neighbour's line in the drawn array | lvs (csarray) | W = 60 and 68 um against 64 |
+| cascode gates on VBN along every cell instance of dac_core | full_scale | 2.995 to 3.087 mA over the corners |
+| the pull-up's power-down switch (MPUS) left out of bias | pd_current | 860 to 1,508 uA at 85 C |
+| one unit's drain on its neighbour's line in the drawn array | lvs (csarray) | ports S[2] and S[0] shorted |
+| GP and GN crossed at the unary switch pair in the drawn cellsw | lvs (cellsw) | MSP's gate on GN and MSN's on GP against the schematic |
 | the cascode slip again, through the model (cascode_vbn_model) | model_full_scale | 2.995 to 3.087 mA over the corners |
 | line 5 of ctrl's decoder one code above its threshold | logic_bench | 568 failed checks |
 
 ## Block benches
+
+### The cell row on its extracted cells (`make skew`, `make blocks`, 2026-12-23)
+
+The same benches as below, with swdrv, the switch cells, clkdrv and the array extracted. `make blocks`
+runs drv and vlo at the three corners and at the two supply crossings; the supply crossings come from
+the `make crossings` run of the same tree, which runs the same commands. drv reads the pull-down's
+overdrive and the cascode's and switch's margins from bench copies driven to the voltages of the nets
+around them, since extraction renames the devices.
+
+| figure | rule | tt | ss_cold | ff_hot | ss_cold, AVDD 3.6 V | ff_hot, AVDD 3.0 V |
+|---|---|---|---|---|---|---|
+| GP/GN crossing below AVDD (V), drv | ≤ 0.15 (R2) | 0.0115 | 0.0103 | 0.0124 | 0.0147 | 0.0105 |
+| common-node dip at a toggle (V), drv | ≤ 0.1 (R2) | 0.037 | 0.037 | 0.037 | 0.043 | 0.034 |
+| pull-down overdrive at its V_SB, start of fall (V), drv | ≥ 0.4 (R1) | 0.92 | 0.83 | 1.03 | 0.93 | 0.90 |
+| pull-down overdrive, settled at VLO (V), drv | | 1.05 | 0.64 | 1.47 | 1.23 | 0.88 |
+| GP / GN fall time, 90→10 % (ps), drv | | 90 / 89 | 112 / 112 | 79 / 79 | 82 / 81 | 107 / 107 |
+| CLK rise → CK rise at a latch (ns), drv | | 0.38 | 0.50 | 0.33 | 0.51 | 0.36 |
+| CLK fall → GP/GN crossing (ns), drv | | 0.87 | 1.14 | 0.74 | 1.10 | 0.84 |
+| unary cell output impedance at 23.4 MHz (kOhm), drv | ≥ 63 | 996 | 998 | 992 | 1,000 | 987 |
+| worst binary-cell skew on delivered charge (ps), skew | ≤ 10 | 5.17 | 6.29 | 4.53 | 5.66 | 4.71 |
+| crossing below AVDD / node dip of the five watched cells (V), skew | | 0.012 / 0.034 | 0.010 / 0.035 | 0.013 / 0.033 | | |
+| VLO ripple at the clock rate (mV), vlo | ≤ 20 (R9) | 5.3 | 4.4 | 6.4 | 5.4 | 5.3 |
+| AVDD − VLO under load (V), vlo | | 1.13 | 1.23 | 1.02 | 1.24 | 1.02 |
+| VLO settled after release (us), vlo | | 0.30 | 0.30 | 0.30 | 0.31 | 0.29 |
+
+In the skew bench the 1-unit cell is the latest, 5.2 / 6.3 / 4.5 ps after the unary cell (tt / ss_cold /
+ff_hot); the 8, 4 and 2-unit cells are within 1.6, 2.2 and 3.5 ps. On the schematic cells all four were
+within 2.4 ps. The binary cells keep the unary cell's footprint, so their common node carries about the
+same wiring while their current is 1/16 to 1/2 of it. The 1-unit cell's driver crosses 3.5 ps before
+the unary cell's, so the extra time is in the cell, not the driver. It is inside the 10 ps budget and
+was not mended.
 
 ### skew: switching instant on delivered charge (`make skew`, schematic)
 
@@ -212,28 +275,33 @@ has fallen 10 % of its swing, and again once settled at VLO.
 
 ## Crossings of the ranges (`make crossings`, outside CI)
 
-Each block's short bench, fullscale and func, once at each crossing, 2026-12-22 05:03–06:25 (run beside
-CI; the figures do not depend on that). "ff, rc wcs" is the fast corner (3.6 V, 85 C) with the resistors
-and capacitors at their worst case, "ss, rc bcs" the slow corner (3.0 V, −40 C) with them at their best
-case (signoff/crossings/crossings.toml); the supply crossings use the locked corners with AVDD moved.
-Schematic cells, extracted array. Every rule and row holds.
+Each block's short bench, fullscale and func, once at each crossing, with the drawn blocks extracted
+(2026-12-23 03:53–04:40, beside other runs; the figures do not depend on that). "ff, rc wcs" is the
+fast corner (3.6 V, 85 C) with the resistors and capacitors at their worst case, "ss, rc bcs" the slow
+corner (3.0 V, −40 C) with them at their best case (signoff/crossings/crossings.toml); the supply
+crossings use the locked corners with AVDD moved. Every rule and row holds.
 
 | figure | rule | ff, rc wcs | ss, rc bcs | ss_cold, AVDD 3.6 V | ff_hot, AVDD 3.0 V |
 |---|---|---|---|---|---|
-| GP/GN crossing below AVDD (V), drv | ≤ 0.15 (R2) | 0.022 | 0.020 | 0.028 | 0.019 |
-| common-node dip (V), drv | ≤ 0.1 (R2) | 0.053 | 0.050 | 0.059 | 0.046 |
-| pull-down overdrive at the start of the fall (V), drv | ≥ 0.4 (R1) | 1.08 | 0.87 | 0.98 | 0.96 |
-| GP fall time (ps), drv | | 68 | 104 | 72 | 97 |
-| worst binary-cell skew (ps), skew | ≤ 10 | 2.4 | 2.3 | 2.4 | 2.3 |
-| VLO ripple (mV), vlo | ≤ 20 (R9) | 6.3 | 2.6 | 4.6 | 4.5 |
-| AVDD − VLO under load (V), vlo | | 1.22 | 1.06 | 1.25 | 1.04 |
-| VLO settled after release (us), vlo | | 0.32 | 0.20 | 0.31 | 0.28 |
+| GP/GN crossing below AVDD (V), drv | ≤ 0.15 (R2) | 0.012 | 0.010 | 0.015 | 0.010 |
+| common-node dip (V), drv | ≤ 0.1 (R2) | 0.037 | 0.037 | 0.043 | 0.034 |
+| pull-down overdrive at the start of the fall (V), drv | ≥ 0.4 (R1) | 1.03 | 0.82 | 0.93 | 0.90 |
+| GP fall time (ps), drv | | 80 | 112 | 82 | 107 |
+| worst binary-cell skew (ps), skew | ≤ 10 | 5.1 | 5.3 | 5.7 | 4.7 |
+| VLO ripple (mV), vlo | ≤ 20 (R9) | 7.0 | 3.5 | 5.4 | 5.3 |
+| AVDD − VLO under load (V), vlo | | 1.20 | 1.05 | 1.24 | 1.02 |
+| VLO settled after release (us), vlo | | 0.33 | 0.21 | 0.31 | 0.29 |
 | worst phase margin (deg), vloloop | ≥ 45 (vlo_stability) | 61.0 | 60.2 | 59.3 | 62.5 |
 | full scale (mA), fullscale | 3.8–4.2 | 4.041 | 4.034 | 4.030 | 4.047 |
-| worst sampled error (LSB), func | ≤ 1 | 0.013 | 0.016 | | |
-| latch setup / hold (ns), func | ≥ 0.5 / ≥ 0.2 | 1.80 / 0.34 | 0.93 / 1.14 | | |
-| the same with DVDD 1.32 V, AVDD 3.0 V | | 1.84 / 0.23 | 1.64 / 0.43 | | |
-| the same with DVDD 1.08 V, AVDD 3.6 V | | 1.38 / 0.76 | 0.91 / 1.26 | | |
+| worst sampled error (LSB), func | ≤ 1 | 0.010 | 0.017 | | |
+| latch setup / hold (ns), func | ≥ 0.5 / ≥ 0.2 | 1.74 / 0.43 | 0.79 / 1.25 | | |
+| the same with DVDD 1.32 V, AVDD 3.0 V | | 1.75 / 0.34 | 1.52 / 0.53 | | |
+| the same with DVDD 1.08 V, AVDD 3.6 V | | 1.35 / 0.81 | 0.80 / 1.35 | | |
+| glitch impulse at 128→127 (pV·s), func | | −0.117 | −0.119 | | |
+
+The previous run of these crossings, on the schematic cells with the array extracted (2026-12-22
+05:03–06:25), had crossings of 0.019 to 0.028 V, dips of 0.046 to 0.059 V, skew of 2.3 to 2.4 ps and
+latch hold of 0.23 ns at its worst (ff, rc wcs, DVDD 1.32 V, AVDD 3.0 V, before clkdrv's change).
 
 func at the supply crossings of the locked corners is in CI (latch_hold_fast_logic,
 latch_setup_slow_logic). The array alone (csarray.toml) was not run at the passives' crossings: it holds
@@ -260,12 +328,16 @@ latches' window above.
 | static | max step 0.5 ns | 2 ns (not taken: 3 % faster) | INL 0.0043, DNL 0.0048 LSB (no mismatch) | INL 0.0044, DNL 0.0050 LSB |
 | static (20 codes, first circuit) | reltol 1e-3, trtol 20 | reltol 1e-4, trtol 7 | — | no code moved by more than 3e-4 LSB |
 | func (first circuit) | max step 50 ps | 10 ps | err 0.054 LSB | err 0.0536 LSB |
+| skew at tt, every drawn cell extracted | every coupling capacitance Magic extracts | the cells' capacitances under 0.5 fF dropped (146 of 264), plain ngspice on the bench's deck, 1.8 CPU-minutes (rejected: it moves the figures) | worst skew 5.17 ps (1-unit cell), unary instant 0.847 ns | worst skew 2.68 ps, unary instant 0.825 ns |
+| sfdr23, swdrv and switch cells extracted (first level shifter) | every coupling capacitance Magic extracts | the cells' capacitances under 0.5 fF dropped (128 of 449), plain ngspice on the bench's deck (rejected: it moves the figures) | 61.397 dBc, own distortion 70.9 dBc, delay 1.150 ns | 61.388 dBc, own distortion 75.0 dBc, delay 1.128 ns |
 
 ## CPU time
 
-The README's CPU table gives every run's minutes in the CI run of 873cd45 (21:34–22:02, nothing else
-running: 1,689 s and 172.8 CPU-minutes for the whole `.ci/run`; 1,542 s and 161.8 for the run of
-c7d55a9). Before the model and the flow, the CI
-run of 8e92f18 took 1,735 s and 168 CPU-minutes on a slower day of the machine (static alone took 87
-minutes then and 68 now), and earlier runs of that circuit with other jobs beside them 188 (8647362),
-211 (fd0e0de) and 235 (b020c18) minutes of runs.
+The README's CPU table gives every run's minutes in the CI run of c6abdd6 (2026-12-23 04:41–05:12,
+nothing else running: 1,830 s and 182.4 CPU-minutes for the whole `.ci/run`), with every drawn block
+extracted in every bench. The run of 96bbb76 (03:59–04:40) printed the same figures but shared the
+machine with the crossings for its first 25 minutes, which took it to 2,474 s and 210 CPU-minutes,
+so it is not used for CPU. Before the cell row was drawn, on the schematic cells, the CI runs of
+873cd45, c7d55a9 and eb1303c took 172.8, 161.8 and 158.0 CPU-minutes on a day when sfdr23 at tt alone
+took 5.3 CPU-minutes; it took 4.04 on 2026-12-23. Earlier runs of the first circuit with other jobs
+beside them took 188 (8647362), 211 (fd0e0de) and 235 (b020c18) minutes of runs.
