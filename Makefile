@@ -68,12 +68,14 @@ rnet: build/layout/csarray.mag layout/csarray_rnet.py
 # the picture of the array in doc/ (KLayout's Python module renders Magic's GDS)
 PYTHON_EXE ?= $(PYTHON)
 layout-png: build/layout/csarray.mag
+	@rm -f build/layout/csarray.gds
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/csarray_gds.tcl < /dev/null > csarray.gds.log 2>&1
 	@test -s build/layout/csarray.gds || { cat build/layout/csarray.gds.log; exit 1; }
 	$(PYTHON_EXE) layout/layout_png.py build/layout/csarray.gds doc/csarray.png
 
 # one driver on its switch cell, as the cell row places them (doc/cellrow.png)
 cellrow-png: build/layout/swdrv.mag build/layout/cellsw.mag
+	@rm -f build/layout/cellrow_column.gds
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/cellrow_gds.tcl < /dev/null > cellrow.gds.log 2>&1
 	@test -s build/layout/cellrow_column.gds || { cat build/layout/cellrow.gds.log; exit 1; }
 	$(PYTHON_EXE) layout/layout_png.py build/layout/cellrow_column.gds doc/cellrow.png

@@ -124,6 +124,18 @@ meas tran x_cn2 find v(cn) at=$&x_ckf2
 meas tran x_cnmin2 min v(cn) from=$&x_ckf2 to=11n
 let dip_v = max(x_cn1 - x_cnmin1, x_cn2 - x_cnmin2)
 
+* The replicas read bp and bn: a net that the extraction lost would leave them at 0 V, so the run
+* stops unless both swing.
+meas tran x_bp_hi max v(xdut.bp) from=1n to=11n
+meas tran x_bp_lo min v(xdut.bp) from=1n to=11n
+meas tran x_bn_hi max v(xdut.bn) from=1n to=11n
+meas tran x_bn_lo min v(xdut.bn) from=1n to=11n
+meas tran x_avdd find v(avdd) at=1n
+if (x_bp_hi - x_bp_lo < 0.5*x_avdd) | (x_bn_hi - x_bn_lo < 0.5*x_avdd)
+  echo "swdrv: bp or bn does not swing: the net is not in the netlist"
+  quit 1
+end
+
 * Pull-down overdrive |VGS| - |VTH| once its gate line has fallen by 10 %, and at the end of the
 * fall (largest V_SB)
 meas tran x_pg find @n.xrdp.nsg13_hv_pmos[vgs] at=$&x_gp90
