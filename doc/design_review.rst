@@ -441,6 +441,9 @@ The mid-scale carry's glitch is real at a fine step: a 10 ps run with the config
 reads −0.128 pV·s there and 0.002 to 0.006 pV·s at the upward carries. In both directions the output
 dips by about 0.5 LSB for 150 ps as the cells switch and then overshoots in the step's own direction,
 so at 128 → 127 the two add and at 15 → 16 they cancel. The cell row was not changed for it; where the
-dip comes from is not traced yet. sfdr95's own distortion fell with the same extraction (58.7 dBc);
+dip comes from is not traced yet. One candidate was measured: swdrv's own bench at tt switches a cell
+away from IOP 3.0 ps before a cell towards it (GP falling at 0.307 ns, rising at 0.310 ns after CK),
+and at a carry 16 units leaving against 15 arriving 3 ps later would alone give about −0.04 pV·s, in
+either direction. That is an estimate from the bench's timing, not a run. sfdr95's own distortion fell with the same extraction (58.7 dBc);
 whether it has the same cause was not checked.
 
