@@ -196,8 +196,8 @@ Tools it needs, all found on PATH:
 - **signoff**, the project's sign-off (`signoff help`): it runs every bench at the specification's
   corners and mismatch samples and holds each figure to the locked limits in
   `signoff/monsteer.limits.toml`. Its last line is the verdict; only `SIGNOFF PASS` is signed off.
-- ngspice 45 (with KLU and OSDI), xschem 3.4, Yosys (with read_slang built in), Magic 8.3 (the array's
-  layout), and Netgen and KLayout (signoff's LVS and DRC), GNU make, bash.
+- ngspice 45 (with KLU and OSDI), xschem 3.4, Yosys (with read_slang built in), Magic 8.3 (the drawn
+  blocks' layouts), and Netgen and KLayout (signoff's LVS and DRC), GNU make, bash.
 - Icarus Verilog 13 (`iverilog -g2012`) and tclsh for the logic's testbenches and the model.
 - OpenROAD and OpenROAD-flow-scripts under `FLOW_HOME` (default `/opt/orfs/flow`, platform
   ihp-sg13g2) for the logic's flow. The flow's `make lvs` fails as installed, so the flow bench leaves
@@ -237,7 +237,11 @@ and array.
 | swdrv.toml, cellsw.toml, clkdrv.toml | DRC, LVS, extraction, 3 + 15 + 2 short runs, cellsw's LVS fault | under 0.1 a run | | | 3 | about 1 |
 
 The whole CI is 182 CPU-minutes, inside the 200 that a 2-core machine can finish in CI's 120 minutes,
-but over the 160 aimed at. It stands in signoff/pending (ci_cpu). Static, with its 30 runs, is 47 % of
+but over the 160 aimed at. The same tree with two small changes (d9ee886, 05:24–05:58, nothing else
+running, every figure the same) took 2,046 s and 213 CPU-minutes in an hour when the machine was
+slower: its sfdr23 at tt took 5.7 minutes against 4.8 in the run of c6abdd6, and the runs after static
+all took about a quarter longer. sfdr23 at tt run alone on the extracted cells took 5.13 CPU-minutes
+at 06:00. It stands in signoff/pending (ci_cpu). Static, with its 30 runs, is 47 % of
 it. Before the cell row went into the benches, sfdr23 and two static samples were run at tt on the
 extracted swdrv and switch cells against the schematic cells, one process at a time beside other work:
 sfdr23 took 297 against 242 CPU-seconds and static 147 against 120 a sample, ×1.23 both. Scaled by the

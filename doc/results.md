@@ -337,7 +337,9 @@ The README's CPU table gives every run's minutes in the CI run of c6abdd6 (2026-
 nothing else running: 1,830 s and 182.4 CPU-minutes for the whole `.ci/run`), with every drawn block
 extracted in every bench. The run of 96bbb76 (03:59–04:40) printed the same figures but shared the
 machine with the crossings for its first 25 minutes, which took it to 2,474 s and 210 CPU-minutes,
-so it is not used for CPU. Before the cell row was drawn, on the schematic cells, the CI runs of
+so it is not used for CPU. The run of d9ee886 (05:24–05:58, nothing else running, every figure the
+same) took 2,046 s and 213 CPU-minutes: its sfdr23 at tt took 5.7 minutes against 4.8 in the run of
+c6abdd6, so the machine ran about a quarter slower that hour. Before the cell row was drawn, on the schematic cells, the CI runs of
 873cd45, c7d55a9 and eb1303c took 172.8, 161.8 and 158.0 CPU-minutes on a day when sfdr23 at tt alone
 took 5.3 CPU-minutes; it took 4.04 on 2026-12-23. Earlier runs of the first circuit with other jobs
 beside them took 188 (8647362), 211 (fd0e0de) and 235 (b020c18) minutes of runs.
