@@ -72,10 +72,7 @@ def is_carry(a, b):
 
 def glitch_impulses(t, vout, vclk, codes, large=64):
     """Return the switching delay (s) and [(a, b, area in V s)] for every carry a -> b in codes."""
-    edges = wave.rising_edges(t, vclk, "vclk")
-    lo, hi = float(np.min(vclk)), float(np.max(vclk))
-    times, rising = wave.crossings(t, vclk, 0.5 * (lo + hi))
-    falls = times[~rising]
+    edges, falls = wave.clock_edges(t, vclk, "vclk")
     if len(edges) < len(codes):
         raise MeasureError(f"{len(edges)} CLK rising edges in the record, {len(codes)} codes")
 

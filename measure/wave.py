@@ -59,13 +59,18 @@ def crossings(t, v, level):
     return t[idx] + frac * (t[idx + 1] - t[idx]), above[idx + 1]
 
 
-def rising_edges(t, v, what="clock"):
-    """Times at which v rises through the middle of its range, refused under a 0.3 V swing."""
+def clock_edges(t, v, what="clock"):
+    """(rises, falls): times at which v crosses the middle of its range, refused under a 0.3 V swing."""
     lo, hi = float(np.min(v)), float(np.max(v))
     if hi - lo < 0.3:
         raise MeasureError(f"{what} swings only {hi - lo:.3g} V: no clock in the record")
     times, rising = crossings(t, v, 0.5 * (lo + hi))
-    return times[rising]
+    return times[rising], times[~rising]
+
+
+def rising_edges(t, v, what="clock"):
+    """Times at which v rises through the middle of its range, refused under a 0.3 V swing."""
+    return clock_edges(t, v, what)[0]
 
 
 def area(t, y):
