@@ -39,7 +39,7 @@ include rtl/ctrl.mk
 # swdrv.mag, ...) and names its own intermediate cells, so the scripts can run side by side.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CELLSW_CELLS := cellsw cellsw8 cellsw4 cellsw2 cellsw1
-LAYOUTS := build/layout/csarray.mag build/layout/swdrv.mag build/layout/clkdrv.mag $(CELLSW_CELLS:%=build/layout/%.mag)
+LAYOUTS := build/layout/csarray.mag build/layout/swdrv.mag build/layout/clkdrv.mag build/layout/rload.mag $(CELLSW_CELLS:%=build/layout/%.mag)
 layout: $(LAYOUTS)
 
 # $(1): the script's name; $(2): the cells it writes
@@ -56,6 +56,8 @@ build/layout/swdrv.mag: layout/swdrv.tcl
 	$(call draw,swdrv,swdrv)
 build/layout/clkdrv.mag: layout/clkdrv.tcl
 	$(call draw,clkdrv,clkdrv)
+build/layout/rload.mag: layout/rload.tcl layout/rload_extblock.py
+	$(call draw,rload,rload)
 $(CELLSW_CELLS:%=build/layout/%.mag) &: layout/cellsw.tcl
 	$(call draw,cellsw,$(CELLSW_CELLS))
 
@@ -67,6 +69,7 @@ rnet: build/layout/csarray.mag layout/csarray_rnet.py
 
 # the picture of the array in doc/ (KLayout's Python module renders Magic's GDS)
 PYTHON_EXE ?= $(PYTHON)
+export PYTHON_EXE
 layout-png: build/layout/csarray.mag
 	@rm -f build/layout/csarray.gds
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/csarray_gds.tcl < /dev/null > csarray.gds.log 2>&1
