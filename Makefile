@@ -37,6 +37,7 @@ include rtl/ctrl.mk
 # DRAWN BLOCKS
 # One Magic script a block, run in build/layout; each writes its flat top cells there (csarray.mag,
 # swdrv.mag, ...) and names its own intermediate cells, so the scripts can run side by side.
+# rload keeps its rppd segments as read-only GDS cells beside it (rload_seg), which hold their EXTBlock.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CELLSW_CELLS := cellsw cellsw8 cellsw4 cellsw2 cellsw1
 LAYOUTS := build/layout/csarray.mag build/layout/swdrv.mag build/layout/clkdrv.mag build/layout/rload.mag $(CELLSW_CELLS:%=build/layout/%.mag)

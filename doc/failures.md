@@ -312,3 +312,17 @@ with the sizes edited); 6 um of NMOS gave 2.11 ns, 8 um 2.17 ns, 8 um with 0.5 u
 layout/swdrv.tcl together; swdrv grew from 23 to 25 um in height. The NMOS is now 16 times the PMOS
 (11 before), so the flip at ss_cold with AVDD 3.6 V keeps its margin. The window bench on the redrawn
 cell gives 0.567 to 2.181 ns, and the flow 0.080 ns of setup and 0.107 ns of hold slack.
+
+## rload
+
+**rppd without EXTBlock (layout).** The first drawing placed the kit's Magic rppd generator and
+passed DRC, but LVS found no resistor at all: Magic writes no EXTBlock (111/0) for rppd, and without
+it the body is no device. layout/rload.tcl now writes the generator's segment to GDS once,
+layout/rload_extblock.py adds the EXTBlock there, and the segment comes back with
+`gds readonly true`, so its ten instances stay read-only cells beside rload.mag instead of being
+flattened into it. The first EXTBlock was grown from GatPoly (5/0) alone, which Magic draws only at
+the heads (the body is PolyRes, 128/0), so LVS still found no device; it is now grown from both.
+
+**NWell tie enclosure (layout).** The AVDD NWell under the segments ended 0.48 um above its n-tap,
+against 0.62 um for a tie in thick-oxide N+ Activ (NW.e1). The well now ends 0.9 um above the tap's
+centre line (0.68 um past its Activ).
