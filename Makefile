@@ -111,7 +111,7 @@ blocks: netlists
 	signoff sim signoff/monsteer.toml drv vlo --corner ss_cold --at vdd=3.6
 	signoff sim signoff/monsteer.toml drv vlo --corner ff_hot --at vdd=3.0
 
-skew: netlists
+skew: netlists layout
 	signoff sim signoff/monsteer.toml skew --corner tt,ss_cold,ff_hot
 
 sfdr95-corners: netlists stimuli

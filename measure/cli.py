@@ -14,7 +14,9 @@ exits non-zero (1 for a refused input, 2 for bad arguments).
     latch  FILE                                   latch_setup_ns, latch_hold_ns
     window FILE                                   window_early_ns, window_late_ns, line_first_ns,
                                                   line_last_ns
-    skew   FILE --off OFFFILE                     skew_w8_ps .. skew_w1_ps, skew_ps, tsw_unary_ns
+    skew   FILE --held HELDFILE                   tsw_LINE_rise_ns, tsw_LINE_fall_ns of each watched
+                                                  line, skew_rise_ps, skew_fall_ps, direction_ps,
+                                                  skew_ps
     model-params CELLS --ac AC [--timing TIMING] -o PARAMS
                                                   the model's parameter file; ifs_cells_ma,
                                                   cells_fit_lsb and the load, pole and timing
@@ -50,9 +52,9 @@ def parser():
     s.add_argument("file")
     s = sub.add_parser("window", help="the latches' window at ctrl's pins")
     s.add_argument("file")
-    s = sub.add_parser("skew", help="binary cells' switching skew against a unary cell")
+    s = sub.add_parser("skew", help="single cells' switching instants on the output's charge")
     s.add_argument("file")
-    s.add_argument("--off", required=True, help="the same run with the monitored sources off")
+    s.add_argument("--held", required=True, help="the same run with every line held")
     s = sub.add_parser("sfdr", help="SFDR and SNDR of a coherent tone")
     s.add_argument("file")
     s.add_argument("--fs", type=float, default=200e6)
@@ -102,7 +104,7 @@ def main(argv=None):
         elif a.kind == "window":
             r = latch.run_window(a.file)
         elif a.kind == "skew":
-            r = skew.run(a.file, a.off)
+            r = skew.run(a.file, a.held)
         elif a.kind == "sfdr":
             codes = None
             if a.tone:
