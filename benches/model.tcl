@@ -66,18 +66,16 @@ proc simulate {deck wanted} {
 }
 
 # RUN FOLDER
-# The blocks come from signoff's netlist, the hand-written dac_core level from spice/ without its
-# own includes, so a slip in either reaches the model.
+# dac_core comes whole from signoff's netlist, as the other benches simulate it, so a slip in the
+# core or its leaves reaches the model.
 file mkdir $run/stim
 if {[file normalize $::env(SIGNOFF_HEADER)] ne "$run/header.spice"} {
     file copy -force $::env(SIGNOFF_HEADER) $run/header.spice
 }
 file copy -force $::env(SIGNOFF_NETLIST) $run/cells.spice
-set level {}
-foreach line [split [slurp spice/dac_core.spice] "\n"] {
-    if {![regexp -nocase {^\s*\.include} $line]} { lappend level $line }
+if {![regexp -nocase -line {^\s*\.subckt\s+dac_core\s} [slurp $run/cells.spice]]} {
+    fail "the netlist holds no dac_core (list it in the bench's cell)"
 }
-spill $run/dac_core.spice [join $level "\n"]
 file copy -force $pdk/ihp-sg13g2/libs.tech/ngspice/.spiceinit $run/.spiceinit
 foreach file {stim/model_cells.inc stim/sfdr23.inc common_supplies.inc model_cells.sp model_timing.sp} {
     file copy -force benches/$file $run/$file
@@ -88,7 +86,7 @@ foreach file {stim/model_cells.inc stim/sfdr23.inc common_supplies.inc model_cel
 set deck [slurp benches/sfdr23.sp]
 set count 0
 incr count [regsub -line {^\.include \.\./spice/dac_core\.spice$} $deck \
-                ".include header.spice\n.include cells.spice\n.include dac_core.spice" deck]
+                ".include header.spice\n.include cells.spice" deck]
 incr count [regsub -line {^\.include \.\./build/netlist/rload\.spice\n} $deck {} deck]
 incr count [regsub -line {^\.param dvdd=\S+\n} $deck {} deck]
 incr count [regsub -line {^\.control$} $deck ".control\nset num_threads=1" deck]
@@ -99,9 +97,10 @@ spill $run/sfdr23.sp $deck
 simulate model_cells.sp {model_cells.txt model_ac.txt model_noise.txt}
 set t0_23 [string trim [slurp benches/stim/sfdr23_t0.txt]]
 if {$mode eq "full"} {
-    simulate model_timing.sp {model_timing.txt}
+    simulate model_timing.sp {model_timing.txt model_timing_held.txt}
     set blocks [measure parameters parameters.log model-params $run/model_cells.txt \
-                    --ac $run/model_ac.txt --timing $run/model_timing.txt -o $run/model_params.txt]
+                    --ac $run/model_ac.txt --timing $run/model_timing.txt \
+                    --timing-held $run/model_timing_held.txt -o $run/model_params.txt]
 } else {
     set blocks [measure parameters parameters.log model-params $run/model_cells.txt \
                     --ac $run/model_ac.txt -o $run/model_params.txt]

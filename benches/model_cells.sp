@@ -1,7 +1,6 @@
 * model_cells: each code line alone steered to OUTP on dac_core + rload, for the model's cells and output
 .include header.spice
 .include cells.spice
-.include dac_core.spice
 .include stim/model_cells.inc
 
 Vavdd avdd 0 {vdd}

@@ -17,7 +17,7 @@ exits non-zero (1 for a refused input, 2 for bad arguments).
     skew   FILE --held HELDFILE                   tsw_LINE_rise_ns, tsw_LINE_fall_ns of each watched
                                                   line, skew_rise_ps, skew_fall_ps, direction_ps,
                                                   skew_ps
-    model-params CELLS --ac AC [--timing TIMING] -o PARAMS
+    model-params CELLS --ac AC [--timing TIMING --timing-held HELD] -o PARAMS
                                                   the model's parameter file; ifs_cells_ma,
                                                   cells_fit_lsb and the load, pole and timing
     model-codes (--n N --bin K | --levels) -o CODES
@@ -74,6 +74,7 @@ def parser():
     s.add_argument("file")
     s.add_argument("--ac", required=True)
     s.add_argument("--timing", help="without it the cells switch at once (full-scale runs only)")
+    s.add_argument("--timing-held", help="the timing run with every line held")
     s.add_argument("-o", dest="out", required=True)
     s = sub.add_parser("model-codes", help="codes for the model's record")
     s.add_argument("--n", type=int)
@@ -111,7 +112,7 @@ def main(argv=None):
                 codes = stimulus.tone_codes(a.n, sfdr.tone_bin(a.fs, a.n, a.fin))
             r = sfdr.run(a.file, a.fs, a.n, a.fin, a.t0, a.os, codes)
         elif a.kind == "model-params":
-            r = model.params(a.file, a.ac, a.timing, a.out)
+            r = model.params(a.file, a.ac, a.timing, a.out, a.timing_held)
         elif a.kind == "model-codes":
             r = model.write_codes(a.out, a.n, a.bin, a.levels)
         elif a.kind == "model-fullscale":

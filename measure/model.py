@@ -12,12 +12,13 @@ below AVDD; step 39 steers every line to OUTP. Lines are T[0] .. T[14], then B[0
                     and the OUTP current of step 39, in LSB of the full scale
 The output capacitance per side is Im(Y) / omega of the node at 100 MHz (model_ac.txt).
 
-Timing (model_timing bench, a unary cell and the 8, 4, 2 and 1 unit cells, each side through its own
-ammeter): the cells steer to OUTP at CLK's first fall and back at its second. Per side and edge,
-with x = (i - i0) / (i1 - i0) from the mean before the fall (i0) and the mean of the window's last
-0.4 ns (i1):
-    delay = last crossing of x = 0.5 - CLK's 50 % fall
-    time  = 10-90 % (rising) or 90-10 % (falling) crossings about it
+Timing (model_timing bench, dac_core + rload with code 128 held): T[5] and B[3] .. B[0] each leave
+their level for one clock in turn, and a second run holds every line. Per side and edge, d is the
+side's current less the held run's:
+    delay = the instant of the ideal step that delivers d's charge over the window, from CLK's
+            50 % fall (measure.skew's instant, on one side)
+    time  = 10-90 % (rising) or 90-10 % (falling) crossings of d about its last 50 % crossing
+T[5] stands for every unary cell.
 """
 import math
 
@@ -25,6 +26,7 @@ import numpy as np
 
 from . import MeasureError
 from . import sfdr
+from . import skew
 from . import stimulus
 from . import wave
 
@@ -41,9 +43,7 @@ G_LIMIT = 1e-3                   # S, no cell conducts like a 1 kohm resistor
 G_NEGATIVE = 1e-6                # S, numerical noise allowed below zero
 
 TIMING_CELLS = {"u": UNARY, "w8": 8, "w4": 4, "w2": 2, "w1": 1}
-PRE = 0.4e-9
-SPAN = 2.4e-9
-TAIL = 0.4e-9
+TIMING_LINES = {"u": "t5", "w8": "b3", "w4": "b2", "w2": "b1", "w1": "b0"}
 FREQUENCY_AC = 1e8
 
 
@@ -171,57 +171,62 @@ def cells(path, ac_path):
 
 # ---- TIMING
 
-def crossing_times(t, x, level, rising):
-    times, up = wave.crossings(t, x, level)
-    return times[up] if rising else times[~up]
-
-
-def edge(t, i, t_fall, turning_on, name):
-    """(delay, 10-90 % time) of one side's current at the CLK fall t_fall (s)."""
-    start, stop = t_fall - PRE, t_fall + SPAN
-    i0 = wave.mean_over(t, i, start, t_fall)
-    i1 = wave.mean_over(t, i, stop - TAIL, stop)
-    step = i1 - i0
-    if not (step > 0 if turning_on else step < 0):
-        raise MeasureError(f"{name} steps by {step:.4g} A at the CLK fall at {t_fall * 1e9:.3f} ns, "
-                           f"expected a {'rise' if turning_on else 'fall'} (swapped outputs?)")
+def side_edge(toggled, held, t_fall, name):
+    """(delay, 10-90 % time, step) of one side's difference of the two records at the CLK fall."""
+    delay, step = skew.instant(toggled, held, t_fall, name)
+    t, i = toggled
+    start, stop = t_fall - skew.PRE, t_fall + skew.SPAN
     inside = (t >= start) & (t <= stop)
-    tt, x = t[inside], (i[inside] - i0) / step
-    mid = crossing_times(tt, x, 0.5, True)
+    tt = t[inside]
+    d = i[inside] - np.interp(tt, *held)
+    x = (d - np.mean(d[tt <= t_fall + skew.LEAD])) / step
+    mid = wave.crossings(tt, x, 0.5)[0]
     if len(mid) == 0:
         raise MeasureError(f"{name} never crosses its 50 % level after {t_fall * 1e9:.3f} ns")
     t50 = mid[-1]
-    low = crossing_times(tt, x, 0.1, True)
-    high = crossing_times(tt, x, 0.9, True)
-    low, high = low[low <= t50], high[high >= t50]
+    low, up_low = wave.crossings(tt, x, 0.1)
+    high, up_high = wave.crossings(tt, x, 0.9)
+    low, high = low[up_low & (low <= t50)], high[up_high & (high >= t50)]
     if len(low) == 0 or len(high) == 0:
         raise MeasureError(f"{name} has no 10 % or 90 % crossing about its 50 % point")
-    delay = t50 - t_fall
-    if not 0 < delay < SPAN - TAIL:
-        raise MeasureError(f"{name} switches {delay * 1e9:.3f} ns after the CLK fall")
-    return delay, high[0] - low[-1]
+    return delay, high[0] - low[-1], step
 
 
-def timing(path):
-    wanted = ["v(clk)"] + [f"i(v{side}{c})" for c in TIMING_CELLS for side in "pn"]
+def timing(path, held_path):
+    wanted = ["v(clk)", "i(viop)", "i(vion)"] + [f"v({line})" for line in TIMING_LINES.values()]
     t, c = columns(path, wanted, "timing record")
-    clk = c["v(clk)"]
-    lo, hi = float(np.min(clk)), float(np.max(clk))
-    if hi - lo < 0.3:
-        raise MeasureError(f"CLK swings only {hi - lo:.3g} V: no clock in the record")
-    falls = crossing_times(t, clk, 0.5 * (lo + hi), False)
-    falls = [f for f in falls if f - PRE >= t[0] and f + SPAN <= t[-1]]
-    if len(falls) < 2:
-        raise MeasureError(f"{len(falls)} whole CLK falls in the timing record, not 2")
-    result = {}
-    for cell in TIMING_CELLS:
-        p, n = c[f"i(vp{cell})"], c[f"i(vn{cell})"]
-        on_p = edge(t, p, falls[0], True, f"{cell} OUTP")
-        off_n = edge(t, n, falls[0], False, f"{cell} OUTN")
-        off_p = edge(t, p, falls[1], False, f"{cell} OUTP")
-        on_n = edge(t, n, falls[1], True, f"{cell} OUTN")
+    t_held, h = columns(held_path, wanted, "held timing record")
+    for line in TIMING_LINES.values():
+        v = h[f"v({line})"]
+        if np.max(v) - np.min(v) >= skew.MIN_SWING:
+            raise MeasureError(f"line {line} moves in the held timing record")
+    _, falls = wave.clock_edges(t, c["v(clk)"], "CLK")
+    _, falls_held = wave.clock_edges(t_held, h["v(clk)"], "CLK of the held timing record")
+    if len(falls) != len(falls_held) or np.any(np.abs(falls - falls_held) > skew.CLOCK_MATCH):
+        raise MeasureError("the two timing records' CLK falls differ")
+
+    result, used = {}, set()
+    for cell, line in TIMING_LINES.items():
+        edges = {}
+        for t_change, rises in skew.line_edges(t, c[f"v({line})"], line):
+            later = falls[falls > t_change]
+            if len(later) == 0:
+                raise MeasureError(f"line {line} changes after the last CLK fall")
+            t_fall = float(later[0])
+            if t_fall in used:
+                raise MeasureError(f"two watched lines switch at the CLK fall at {t_fall * 1e9:.3f} ns")
+            used.add(t_fall)
+            p = side_edge((t, c["i(viop)"]), (t_held, h["i(viop)"]), t_fall, f"{cell} OUTP")
+            n = side_edge((t, c["i(vion)"]), (t_held, h["i(vion)"]), t_fall, f"{cell} OUTN")
+            if (p[2] > 0) == (n[2] > 0) or (p[2] > 0) != rises:
+                raise MeasureError(f"{cell}'s line {'rises' if rises else 'falls'} and OUTP and OUTN "
+                                   f"step by {p[2] * 1e6:.4g} and {n[2] * 1e6:.4g} uA at "
+                                   f"{t_fall * 1e9:.3f} ns (swapped outputs?)")
+            edges["p_on" if p[2] > 0 else "p_off"] = p
+            edges["n_on" if n[2] > 0 else "n_off"] = n
         # per side: on delay, on time, off delay, off time
-        result[cell] = [on_p[0], on_p[1], off_p[0], off_p[1], on_n[0], on_n[1], off_n[0], off_n[1]]
+        result[cell] = [edges["p_on"][0], edges["p_on"][1], edges["p_off"][0], edges["p_off"][1],
+                        edges["n_on"][0], edges["n_on"][1], edges["n_off"][0], edges["n_off"][1]]
     return result
 
 
@@ -244,7 +249,7 @@ def write_params(path, cell_figures, timing_by_cell):
         f.write("\n".join(lines) + "\n")
 
 
-def params(cells_path, ac_path, timing_path, out):
+def params(cells_path, ac_path, timing_path, out, held_path=None):
     """Write the model's parameter file; return the figures printed about it.
 
     Without a timing record every cell switches at CLK's fall with no ramp, which serves the
@@ -257,7 +262,9 @@ def params(cells_path, ac_path, timing_path, out):
     if timing_path is None:
         write_params(out, figures, {cell: [0.0] * 8 for cell in TIMING_CELLS})
         return summary
-    times = timing(timing_path)
+    if held_path is None:
+        raise MeasureError("a timing record needs its held record")
+    times = timing(timing_path, held_path)
     write_params(out, figures, times)
     unary = times["u"]
     return {**summary, "t_on_unary_ns": unary[0] * 1e9, "t_rise_unary_ps": unary[1] * 1e12,

@@ -96,70 +96,107 @@ def test_cells_refuse_a_missing_admittance_file(wrdata, tmp_path):
 
 # ---- TIMING
 
-FALLS = (3.55e-9, 8.55e-9)
+PERIOD = 5e-9
 # per side: on delay, 10-90 % time, off delay, 90-10 % time (s)
 TIMES = {"u": [0.60e-9, 80e-12, 0.62e-9, 60e-12, 0.58e-9, 90e-12, 0.64e-9, 70e-12]}
 for _name, _scale in (("w8", 1.0), ("w4", 1.01), ("w2", 1.02), ("w1", 1.03)):
     TIMES[_name] = [v * _scale for v in TIMES["u"]]
+HELD_HIGH = {"u"}            # T[5] is on at code 128
 
 
-def ramp(t, centre, ten_ninety, rising):
-    width = ten_ninety / 0.8
-    x = np.clip((t - centre) / width + 0.5, 0, 1)
-    return x if rising else 1 - x
+def ramp(t, centre, ten_ninety):
+    return np.clip((t - centre) / (ten_ninety / 0.8) + 0.5, 0, 1)
 
 
-def timing_record(wrdata, swap=False):
-    t = np.arange(0, 11.2e-9, 2e-12)
-    clk = np.where(((t - 1.05e-9) % 5e-9) < 2.5e-9, 1.2, 0.0)
-    clk[t < 1.05e-9] = 0.0
-    names, columns = ["time", "v(clk)"], [t, clk]
-    for cell, w in model.TIMING_CELLS.items():
+def clock(t):
+    phase = np.mod(t - 1.05e-9, PERIOD)
+    return 1.2 * (np.clip(phase / 100e-12 + 0.5, 0, 1) - np.clip((phase - 2.5e-9) / 100e-12 + 0.5, 0, 1))
+
+
+def timing_records(wrdata, swap=False, held_moves=False):
+    """Toggled and held records of the model_timing deck: cell k's line leaves its level before
+    CLK fall 2k and returns before fall 2k + 1, with a common clock kick in both records."""
+    stop = 3.55e-9 + 10 * PERIOD
+    t = np.arange(0, stop, 2e-12)
+    t_held = np.arange(0, stop, 2.6e-12)
+
+    def background(tt):
+        i = np.full_like(tt, 2.0e-3)
+        for j in range(10):
+            at = 3.55e-9 + j * PERIOD + 0.3e-9
+            i += 20e-15 / (15e-12 * np.sqrt(2 * np.pi)) * np.exp(-0.5 * ((tt - at) / 15e-12) ** 2)
+        return i
+
+    p, n = background(t), background(t)
+    columns, held = [], []
+    for k, (cell, line) in enumerate(model.TIMING_LINES.items()):
         on_p, rise_p, off_p, fall_p, on_n, rise_n, off_n, fall_n = TIMES[cell]
-        amp = w * LSB
-        p = np.where(t < 6e-9, ramp(t, FALLS[0] + on_p, rise_p, True),
-                     ramp(t, FALLS[1] + off_p, fall_p, False)) * amp
-        n = np.where(t < 6e-9, ramp(t, FALLS[0] + off_n, fall_n, False),
-                     ramp(t, FALLS[1] + on_n, rise_n, True)) * amp
-        if swap:
-            p, n = n, p
-        names += [f"i(vp{cell})", f"i(vn{cell})"]
-        columns += [p, n]
-    return wrdata("timing.txt", names, columns)
+        first, second = 3.55e-9 + 2 * k * PERIOD, 3.55e-9 + (2 * k + 1) * PERIOD
+        amp = model.TIMING_CELLS[cell] * LSB
+        away = ramp(t, first - 1.7e-9, 100e-12) - ramp(t, second - 1.7e-9, 100e-12)
+        if cell in HELD_HIGH:
+            dp = -ramp(t, first + off_p, fall_p) + ramp(t, second + on_p, rise_p)
+            dn = ramp(t, first + on_n, rise_n) - ramp(t, second + off_n, fall_n)
+            line_v = 1.2 * (1 - away)
+        else:
+            dp = ramp(t, first + on_p, rise_p) - ramp(t, second + off_p, fall_p)
+            dn = -ramp(t, first + off_n, fall_n) + ramp(t, second + on_n, rise_n)
+            line_v = 1.2 * away
+        if swap and cell == "w2":
+            dp, dn = dn, dp
+        p += amp * dp
+        n += amp * dn
+        columns.append(line_v)
+        level = 1.2 if cell in HELD_HIGH else 0.0
+        held_v = np.full_like(t_held, level)
+        if held_moves and cell == "w1":
+            held_v = np.interp(t_held, t, line_v)
+        held.append(held_v)
+    names = ["time", "v(clk)", "i(viop)", "i(vion)"] + [f"v({line})" for line in model.TIMING_LINES.values()]
+    toggled = wrdata("timing.txt", names, [t, clock(t), p, n] + columns)
+    held_path = wrdata("timing_held.txt", names,
+                       [t_held, clock(t_held), background(t_held), background(t_held)] + held)
+    return toggled, held_path
 
 
 def test_timing_recovers_delays_and_ramps(wrdata):
-    r = model.timing(timing_record(wrdata))
+    r = model.timing(*timing_records(wrdata))
     for cell in model.TIMING_CELLS:
         got = np.array(r[cell])
         want = np.array(TIMES[cell])
-        # the CLK fall is a step between two points 2 ps apart
+        # crossings of the held record are interpolated onto the toggled record's 2 ps points
         assert np.all(np.abs(got - want) < 3e-12), (cell, got, want)
 
 
 def test_timing_refuses_swapped_sides(wrdata):
     with pytest.raises(MeasureError, match="swapped"):
-        model.timing(timing_record(wrdata, swap=True))
+        model.timing(*timing_records(wrdata, swap=True))
+
+
+def test_timing_refuses_a_held_record_that_moves(wrdata):
+    with pytest.raises(MeasureError, match="moves"):
+        model.timing(*timing_records(wrdata, held_moves=True))
 
 
 def test_timing_refuses_a_record_without_clock(wrdata):
-    path = timing_record(wrdata)
-    text = open(path).read().splitlines()
+    toggled, held = timing_records(wrdata)
+    text = open(toggled).read().splitlines()
     names = text[0].split()
     j = names.index("v(clk)")
     rows = [line.split() for line in text[1:]]
     for row in rows:
         row[j] = "0"
-    open(path, "w").write("\n".join([text[0]] + [" ".join(r) for r in rows]) + "\n")
+    open(toggled, "w").write("\n".join([text[0]] + [" ".join(r) for r in rows]) + "\n")
     with pytest.raises(MeasureError, match="no clock"):
-        model.timing(path)
+        model.timing(toggled, held)
 
 
 # ---- PARAMETER FILE, CODES AND FIGURES
 
 def test_params_file_holds_every_cell(wrdata, tmp_path):
     out = tmp_path / "params.txt"
-    figures = model.params(staircase(wrdata), ac_file(tmp_path), timing_record(wrdata), str(out))
+    toggled, held = timing_records(wrdata)
+    figures = model.params(staircase(wrdata), ac_file(tmp_path), toggled, str(out), held)
     lines = out.read_text().splitlines()
     assert [line.split()[0] for line in lines[:4]] == ["avdd", "r_load", "r_term", "c_out"]
     cells = [line.split() for line in lines[4:]]
