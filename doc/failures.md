@@ -312,3 +312,21 @@ with the sizes edited); 6 um of NMOS gave 2.11 ns, 8 um 2.17 ns, 8 um with 0.5 u
 layout/swdrv.tcl together; swdrv grew from 23 to 25 um in height. The NMOS is now 16 times the PMOS
 (11 before), so the flip at ss_cold with AVDD 3.6 V keeps its margin. The window bench on the redrawn
 cell gives 0.567 to 2.181 ns, and the flow 0.080 ns of setup and 0.107 ns of hold slack.
+
+## Benches on dac_core whole (skew, model)
+
+**The model bench simulated its leaves twice.** With dac_core added to the model bench's cell list
+beside its leaves, signoff's netlist held the extracted leaves and then dac_core's schematic with its
+own copies of them. ngspice warns of each redefined subcircuit and keeps the first, so the bench
+simulated the extracted leaves while every deck bench on dac_core simulated the schematic ones.
+**Fix:** the model and modelfs benches list dac_core and rload only, which are what their decks
+instantiate.
+
+**The binary cells come late on the output's charge with the leaves extracted.** A hand run of the
+skew deck on a netlist with the extracted leaves gave a spread of 20.7 ps at tt against the 10 ps
+budget: B[0] 15.4 ps, B[1] 7.7 ps after the unary cells, and every cell 5.2 ps later with its line
+rising than falling. On the schematic leaves the spread is 1.3 ps. The cause is not traced. A likely
+one is the charge that the binary cells' gates couple into IOP and ION, which does not scale with
+their current because they keep the unary cell's footprint and rails. The old bench removed all gate
+feed-through with its units-off run and read 5.2 ps for B[0]. Not mended yet: the skew bench will
+read it again on the drawn core.

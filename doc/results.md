@@ -156,6 +156,72 @@ window above.
 
 ## Block benches
 
+### skew on dac_core whole (`make skew`, 2026-12-23, schematic leaves)
+
+dac_core is listed as a cell with its schematic and no layout yet, and a listed parent hides its
+leaves' layouts, so these runs simulate the leaves' schematics with the core's wire estimates. Code
+128 is held, and each watched line in turn leaves its level for one clock. The instant is that of the
+ideal current step that delivers the same charge of I_OP − I_ON (outside the core) as the cell over
+a window from 0.4 ns before to 2.4 ns after CLK's fall, less the same run with every line held. It is
+the 50 % point of a clean edge, and a spike whose charge returns inside the window does not move it.
+A charge that stays, such as the gate's feed-through to IOP and ION, moves it by that charge over the
+step, as it moves the output. The figures are delays after CLK's 50 % fall (ps), line rising / line
+falling.
+
+| cell (column) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| T[14] (1, row's end) | 813.14 / 813.14 | 1049.53 / 1049.50 | 702.60 / 702.60 |
+| T[5] (10, spine) | 813.15 / 813.15 | 1049.53 / 1049.50 | 702.60 / 702.60 |
+| T[0] (15) | 813.15 / 813.15 | 1049.54 / 1049.51 | 702.61 / 702.61 |
+| B[3] (16) | 813.48 / 813.47 | 1050.26 / 1050.24 | 702.74 / 702.75 |
+| B[2] (17) | 814.40 / 814.39 | 1051.66 / 1051.64 | 703.64 / 703.64 |
+| B[1] (18) | 813.76 / 813.75 | 1051.03 / 1051.01 | 703.00 / 703.00 |
+| B[0] (19, row's end) | 813.43 / 813.42 | 1050.81 / 1050.78 | 702.59 / 702.59 |
+| spread of all 14 instants (ps) | 1.25 | 2.16 | 1.05 |
+| CPU time (s), two 71 ns runs | 177 | 190 | 172 |
+
+The budget is 10 ps. The unary cells agree to 0.01 ps, which is the method's floor on identical
+cells. A 5 ps maximum step moved every instant at tt by 0.27 ps and the spread by 0.11 ps (1.14 ps),
+in 291 s.
+
+A hand run of the same deck on the model bench's netlist of that day, in which the extracted leaves
+come first and ngspice keeps them, gave a spread of 20.7 ps at tt (209 s): the unary cells at
+863.3 / 858.0 ps, B[3] +3.3, B[2] +4.2, B[1] +7.7 and B[0] +15.4 ps after them, and every cell 5.2
+ps later with its line rising than falling. B[0]'s 15.4 ps is 0.49 fC on its 31.6 uA step. The old
+bench, which subtracted a run with the watched units off and so removed the gates' feed-through,
+read 5.2 ps for the same cell. The drawn core is therefore expected to miss the budget on this
+method unless the binary cells' gate coupling to IOP and ION is cut or scaled with their current.
+
+### The model bench on dac_core whole (`signoff sim signoff/monsteer.toml model --corner tt`, 2026-12-23)
+
+The model bench lists dac_core and rload, so both block runs simulate whatever dac_core the netlist
+holds; here the leaves' schematics, as in the skew runs above. The switch timing now comes from
+dac_core itself: T[5] and B[3] .. B[0] each toggled for one clock with code 128 held, each side's
+current less the same run held, the delay from that side's charge and the ramp time from its 10 %
+and 90 % crossings. The old bench is the leaf bench of commit 0bc5cd9 with its own ammeters at each
+cell and the delay at the 50 % crossing, run with `--schematic` on the same leaves.
+
+| figure | this bench | old bench, same leaves |
+|---|---|---|
+| model_agreement (dB) | 0.182 | 0.114 |
+| sfdr23 on the model / on the transistors (dBc) | 61.39 / 61.21 | 61.32 / 61.21 |
+| own distortion on the model / on the transistors (dBc) | 109.97 / 76.61 | 97.06 / 76.61 |
+| sndr_model (dB), .noise estimate added | 47.53 | 47.53 |
+| unary cell's delay after CLK's fall, OUTP on / off (ps) | 811.6 / 812.9 | 826.1 / 830.0 |
+| unary cell's OUTP ramp, on / off (ps) | 108.6 / 151.7 | 108.1 / 154.1 |
+| B[0]'s delay, OUTP on / off (ps) | 812.0 / 813.5 | 819.3 / 826.6 |
+| CPU time (s): whole bench, of it the timing runs | 361, 104 | 270, 20 |
+
+On these leaves the model's own distortion is above 95 dBc, where it is numerical: the same bench
+with a 10 ps step in its timing runs gave 101.99 dBc (and 0.184 dB of agreement). With the extracted
+leaves, which the bench's netlist still held first while the leaves stood in its cell list beside
+dac_core (doc/failures.md), the same timing method gave 0.069 dB of agreement and an own distortion
+of 69.96 dBc on the model against 73.55 dBc on the transistors (472 s). The CI run of 96bbb76
+had 0.040 dB and 74.41 against 73.55 dBc there. So on the extracted leaves the new timing moves the
+model's own distortion 4.5 dB down and under the transistors'. Reading the delay at the 50 %
+crossing of the same records instead gave 71.08 dBc, so most of the move comes from the whole-core
+records, not from the charge.
+
 ### The cell row on its extracted cells (`make skew`, `make blocks`, 2026-12-23)
 
 The same benches as below, with swdrv, the switch cells, clkdrv and the array extracted. `make blocks`
