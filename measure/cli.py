@@ -14,8 +14,10 @@ exits non-zero (1 for a refused input, 2 for bad arguments).
     latch  FILE                                   latch_setup_ns, latch_hold_ns
     window FILE                                   window_early_ns, window_late_ns, line_first_ns,
                                                   line_last_ns
-    skew   FILE --off OFFFILE                     skew_w8_ps .. skew_w1_ps, skew_ps, tsw_unary_ns
-    model-params CELLS --ac AC [--timing TIMING] -o PARAMS
+    skew   FILE --held HELDFILE                   tsw_LINE_rise_ns, tsw_LINE_fall_ns of each watched
+                                                  line, skew_rise_ps, skew_fall_ps, direction_ps,
+                                                  skew_ps
+    model-params CELLS --ac AC [--timing TIMING --timing-held HELD] -o PARAMS
                                                   the model's parameter file; ifs_cells_ma,
                                                   cells_fit_lsb and the load, pole and timing
     model-codes (--n N --bin K | --levels) -o CODES
@@ -50,9 +52,9 @@ def parser():
     s.add_argument("file")
     s = sub.add_parser("window", help="the latches' window at ctrl's pins")
     s.add_argument("file")
-    s = sub.add_parser("skew", help="binary cells' switching skew against a unary cell")
+    s = sub.add_parser("skew", help="single cells' switching instants on the output's charge")
     s.add_argument("file")
-    s.add_argument("--off", required=True, help="the same run with the monitored sources off")
+    s.add_argument("--held", required=True, help="the same run with every line held")
     s = sub.add_parser("sfdr", help="SFDR and SNDR of a coherent tone")
     s.add_argument("file")
     s.add_argument("--fs", type=float, default=200e6)
@@ -72,6 +74,7 @@ def parser():
     s.add_argument("file")
     s.add_argument("--ac", required=True)
     s.add_argument("--timing", help="without it the cells switch at once (full-scale runs only)")
+    s.add_argument("--timing-held", help="the timing run with every line held")
     s.add_argument("-o", dest="out", required=True)
     s = sub.add_parser("model-codes", help="codes for the model's record")
     s.add_argument("--n", type=int)
@@ -102,14 +105,14 @@ def main(argv=None):
         elif a.kind == "window":
             r = latch.run_window(a.file)
         elif a.kind == "skew":
-            r = skew.run(a.file, a.off)
+            r = skew.run(a.file, a.held)
         elif a.kind == "sfdr":
             codes = None
             if a.tone:
                 codes = stimulus.tone_codes(a.n, sfdr.tone_bin(a.fs, a.n, a.fin))
             r = sfdr.run(a.file, a.fs, a.n, a.fin, a.t0, a.os, codes)
         elif a.kind == "model-params":
-            r = model.params(a.file, a.ac, a.timing, a.out)
+            r = model.params(a.file, a.ac, a.timing, a.out, a.timing_held)
         elif a.kind == "model-codes":
             r = model.write_codes(a.out, a.n, a.bin, a.levels)
         elif a.kind == "model-fullscale":

@@ -326,3 +326,21 @@ the heads (the body is PolyRes, 128/0), so LVS still found no device; it is now 
 **NWell tie enclosure (layout).** The AVDD NWell under the segments ended 0.48 um above its n-tap,
 against 0.62 um for a tie in thick-oxide N+ Activ (NW.e1). The well now ends 0.9 um above the tap's
 centre line (0.68 um past its Activ).
+
+## Benches on dac_core whole (skew, model)
+
+**The model bench simulated its leaves twice.** With dac_core added to the model bench's cell list
+beside its leaves, signoff's netlist held the extracted leaves and then dac_core's schematic with its
+own copies of them. ngspice warns of each redefined subcircuit and keeps the first, so the bench
+simulated the extracted leaves while every deck bench on dac_core simulated the schematic ones.
+**Fix:** the model and modelfs benches list dac_core and rload only, which are what their decks
+instantiate.
+
+**The binary cells come late on the output's charge with the leaves extracted.** A hand run of the
+skew deck on a netlist with the extracted leaves gave a spread of 20.7 ps at tt against the 10 ps
+budget: B[0] 15.4 ps, B[1] 7.7 ps after the unary cells, and every cell 5.2 ps later with its line
+rising than falling. On the schematic leaves the spread is 1.3 ps. The cause is not traced. A likely
+one is the charge that the binary cells' gates couple into IOP and ION, which does not scale with
+their current because they keep the unary cell's footprint and rails. The old bench removed all gate
+feed-through with its units-off run and read 5.2 ps for B[0]. Not mended yet: the skew bench will
+read it again on the drawn core.
