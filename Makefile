@@ -39,7 +39,7 @@ include rtl/ctrl.mk
 # swdrv.mag, ...) and names its own intermediate cells, so the scripts can run side by side.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CELLSW_CELLS := cellsw cellsw8 cellsw4 cellsw2 cellsw1
-LAYOUTS := build/layout/csarray.mag build/layout/swdrv.mag build/layout/clkdrv.mag $(CELLSW_CELLS:%=build/layout/%.mag)
+LAYOUTS := build/layout/csarray.mag build/layout/swdrv.mag build/layout/clkdrv.mag build/layout/bias.mag $(CELLSW_CELLS:%=build/layout/%.mag)
 layout: $(LAYOUTS)
 
 # $(1): the script's name; $(2): the cells it writes
@@ -56,6 +56,8 @@ build/layout/swdrv.mag: layout/swdrv.tcl
 	$(call draw,swdrv,swdrv)
 build/layout/clkdrv.mag: layout/clkdrv.tcl
 	$(call draw,clkdrv,clkdrv)
+build/layout/bias.mag: layout/bias.tcl
+	$(call draw,bias,bias)
 $(CELLSW_CELLS:%=build/layout/%.mag) &: layout/cellsw.tcl
 	$(call draw,cellsw,$(CELLSW_CELLS))
 

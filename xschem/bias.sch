@@ -419,38 +419,62 @@ C {lab_pin.sym} -20 1600 0 1 {name=l254 lab=PDHB}
 C {lab_pin.sym} 20 1630 0 1 {name=l255 lab=GB}
 C {lab_pin.sym} 20 1600 0 1 {name=l256 lab=AVDD}
 T {GB to AVDD in power-down} -40 1645 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 400 1600 0 0 {name=CLO0 model=cap_cmim w=95e-6 l=95e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 400 1600 0 0 {name=CLO0 model=cap_cmim w=54.3e-6 l=95e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 400 1570 0 1 {name=l257 lab=AVDD}
 C {lab_pin.sym} 400 1630 0 1 {name=l258 lab=VLO}
-T {8 x 13.5 pF cap_cmim (1.5 fF/um2): 108 pF to AVDD (VLO follows AVDD); 6 gave 22 mV ripple at ss_cold (vlo bench), 8 for <= 20 mV} 360 1645 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 800 1600 0 0 {name=CLO1 model=cap_cmim w=95e-6 l=95e-6 m=1 spiceprefix=X}
+T {14 x 7.8 pF cap_cmim 54.3 x 95 um (1.5 fF/um2): 109 pF to AVDD (VLO follows AVDD); 81 pF gave 22 mV ripple at ss_cold (vlo bench), 108 pF for <= 20 mV. One MIM may hold at most 5625 um2 (MIM.g), so the 108 pF of eight 95 x 95 um devices is drawn as 14 of the same total area} 360 1645 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 800 1600 0 0 {name=CLO1 model=cap_cmim w=54.3e-6 l=95e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 1570 0 1 {name=l259 lab=AVDD}
 C {lab_pin.sym} 800 1630 0 1 {name=l260 lab=VLO}
 T {as CLO0} 760 1645 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 1600 0 0 {name=CLO2 model=cap_cmim w=95e-6 l=95e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1200 1600 0 0 {name=CLO2 model=cap_cmim w=54.3e-6 l=95e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 1570 0 1 {name=l261 lab=AVDD}
 C {lab_pin.sym} 1200 1630 0 1 {name=l262 lab=VLO}
 T {as CLO0} 1160 1645 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 1600 0 0 {name=CLO3 model=cap_cmim w=95e-6 l=95e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1600 1600 0 0 {name=CLO3 model=cap_cmim w=54.3e-6 l=95e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 1570 0 1 {name=l263 lab=AVDD}
 C {lab_pin.sym} 1600 1630 0 1 {name=l264 lab=VLO}
 T {as CLO0} 1560 1645 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 2000 1600 0 0 {name=CLO4 model=cap_cmim w=95e-6 l=95e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2000 1600 0 0 {name=CLO4 model=cap_cmim w=54.3e-6 l=95e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2000 1570 0 1 {name=l265 lab=AVDD}
 C {lab_pin.sym} 2000 1630 0 1 {name=l266 lab=VLO}
 T {as CLO0} 1960 1645 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 2400 1600 0 0 {name=CLO5 model=cap_cmim w=95e-6 l=95e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2400 1600 0 0 {name=CLO5 model=cap_cmim w=54.3e-6 l=95e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2400 1570 0 1 {name=l267 lab=AVDD}
 C {lab_pin.sym} 2400 1630 0 1 {name=l268 lab=VLO}
 T {as CLO0} 2360 1645 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 400 1800 0 0 {name=CLO6 model=cap_cmim w=95e-6 l=95e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 400 1800 0 0 {name=CLO6 model=cap_cmim w=54.3e-6 l=95e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 400 1770 0 1 {name=l960 lab=AVDD}
 C {lab_pin.sym} 400 1830 0 1 {name=l961 lab=VLO}
 T {as CLO0} 360 1845 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 800 1800 0 0 {name=CLO7 model=cap_cmim w=95e-6 l=95e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 800 1800 0 0 {name=CLO7 model=cap_cmim w=54.3e-6 l=95e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 1770 0 1 {name=l970 lab=AVDD}
 C {lab_pin.sym} 800 1830 0 1 {name=l971 lab=VLO}
 T {as CLO0} 760 1845 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 0 2200 0 0 {name=CLO8 model=cap_cmim w=54.3e-6 l=95e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 0 2170 0 1 {name=l996 lab=AVDD}
+C {lab_pin.sym} 0 2230 0 1 {name=l997 lab=VLO}
+T {as CLO0} -40 2245 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 400 2200 0 0 {name=CLO9 model=cap_cmim w=54.3e-6 l=95e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 400 2170 0 1 {name=l998 lab=AVDD}
+C {lab_pin.sym} 400 2230 0 1 {name=l999 lab=VLO}
+T {as CLO0} 360 2245 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 800 2200 0 0 {name=CLO10 model=cap_cmim w=54.3e-6 l=95e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 800 2170 0 1 {name=l1000 lab=AVDD}
+C {lab_pin.sym} 800 2230 0 1 {name=l1001 lab=VLO}
+T {as CLO0} 760 2245 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 2200 0 0 {name=CLO11 model=cap_cmim w=54.3e-6 l=95e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1200 2170 0 1 {name=l1002 lab=AVDD}
+C {lab_pin.sym} 1200 2230 0 1 {name=l1003 lab=VLO}
+T {as CLO0} 1160 2245 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1600 2200 0 0 {name=CLO12 model=cap_cmim w=54.3e-6 l=95e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1600 2170 0 1 {name=l1004 lab=AVDD}
+C {lab_pin.sym} 1600 2230 0 1 {name=l1005 lab=VLO}
+T {as CLO0} 1560 2245 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 2000 2200 0 0 {name=CLO13 model=cap_cmim w=54.3e-6 l=95e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2000 2170 0 1 {name=l1006 lab=AVDD}
+C {lab_pin.sym} 2000 2230 0 1 {name=l1007 lab=VLO}
+T {as CLO0} 1960 2245 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2800 1600 0 0 {name=MSI l=0.45u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2820 1570 0 1 {name=l269 lab=IREF}
 C {lab_pin.sym} 2780 1600 0 1 {name=l270 lab=PDH}
