@@ -6,15 +6,22 @@ import sys
 from pathlib import Path
 
 
+def is_mb(words):
+    drain, gate, source, body, model = (word.upper() for word in words[1:6])
+    return model == "SG13_HV_PMOS" and gate == "GB" and "VLO" in (drain, source)
+
+
 def main():
     root = Path(__file__).resolve().parent.parent
     run = Path(os.environ["SIGNOFF_DIR"])
     cells = Path(os.environ["SIGNOFF_NETLIST"]).read_text().splitlines()
 
     # MB's gate onto a net of its own (GB_MB), since a deck can't open a net inside bias; the
-    # deck's probe sources join it back to GB, and nothing else in the netlist changes
+    # deck's probe sources join it back to GB, and nothing else in the netlist changes. Extraction
+    # renames devices, so MB is found by its terminals: the hv PMOS with its gate on GB and VLO on
+    # one side. Magic does not keep drain and source apart, so VLO may be either.
     inside = False
-    moved = 0
+    found = []
     out = []
     for line in cells:
         words = line.split()
@@ -22,15 +29,14 @@ def main():
             inside = True
         elif words[:1] == [".ends"]:
             inside = False
-        elif inside and words and words[0].upper() == "XMB":
-            if len(words) < 3 or words[2] != "GB":
-                sys.exit(f"vloloop: MB's gate is not on GB: {line}")
+        elif inside and len(words) >= 6 and words[0][0] in "Xx" and is_mb(words):
             words[2] = "GB_MB"
             line = " ".join(words)
-            moved += 1
+            found.append(words[0])
         out.append(line)
-    if moved != 1:
-        sys.exit(f"vloloop: expected one MB in bias, found {moved}")
+    if len(found) != 1:
+        sys.exit(f"vloloop: expected one device in bias with its gate on GB, VLO on its drain and "
+                 f"model sg13_hv_pmos (MB), found {len(found)}: {' '.join(found)}")
 
     (run / "cells_probe.spice").write_text("\n".join(out) + "\n")
     header = Path(os.environ["SIGNOFF_HEADER"]).resolve()

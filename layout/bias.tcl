@@ -3,8 +3,10 @@
 # PMOS cascodes, the VLO follower with the DVDD inverter. Under each row a channel of Metal3 tracks
 # takes the source and drain stubs (Metal2, straight down); above it a second channel takes the gate
 # stubs (straight up). Metal4 trunks join the tracks of one net, and the ports leave on Metal3 at the
-# left edge from a band above the rows.
+# left edge from a band above the rows. Trunks keep 1 um apart, since GB's coupling to its
+# neighbours costs the VLO loop phase margin.
 set x_devices 20.0
+set x_mim 62.0               ;# the MIM's left edge, clear of GB and the other nets of the left groups
 set track_gap 0.35
 set wide_nets {AVDD AVSS VLO}
 set top_height 195.2         ;# the MIM array's height; the cell is no lower
@@ -431,7 +433,7 @@ foreach net [lsort [dict keys $net_tracks]] {
         set clear 1
         foreach t $taken {
             lassign $t a b
-            if {$x + 0.2 + 0.4 > $a && $x - 0.2 - 0.4 < $b} { set clear 0; break }
+            if {$x + 0.2 + 1.0 > $a && $x - 0.2 - 1.0 < $b} { set clear 0; break }
         }
         if {$clear} break
         set x [expr {$x + 0.2}]
@@ -469,7 +471,8 @@ dict for {net list} $net_tracks {
 
 # VLO CAPACITOR
 # CLO0..CLO13 stand in two rows of seven over the devices: at 72,000 um2 the MIM is four times the
-# devices' area, and over them it costs no area of its own. Metal5 under it is VLO's bottom plate
+# devices' area, and over them it costs no area of its own. It starts right of the unmatched groups
+# at the left, so GB and the power-down nets there stay out from under VLO's plate. Metal5 under it is VLO's bottom plate
 # alone (one plate under all eight), so the devices are wired on Metal1 to Metal4; TopMetal1 over
 # the whole cell is AVDD and joins the top plates. CC stands beside the array at RZ's GX end.
 proc mim {name w l x y} {
@@ -492,12 +495,12 @@ set half_y [expr {$mim_l / 2 + 0.6}]
 set pitch_x [expr {2 * $half_x + 0.8}]
 set pitch_y [expr {2 * $half_y + 0.8}]
 for {set k 0} {$k < 14} {incr k} {
-    set x [expr {$x_devices + $half_x + ($k % 7) * $pitch_x}]
+    set x [expr {$x_mim + $half_x + ($k % 7) * $pitch_x}]
     set y [expr {1.0 + $half_y + ($k / 7) * $pitch_y}]
     mim CLO$k $mim_w $mim_l $x $y
 }
-set x_mim_right [expr {$x_devices + 6 * $pitch_x + 2 * $half_x}]
-rect metal5 $x_devices 1.0 $x_mim_right [expr {1.0 + $pitch_y + 2 * $half_y}]
+set x_mim_right [expr {$x_mim + 6 * $pitch_x + 2 * $half_x}]
+rect metal5 $x_mim 1.0 $x_mim_right [expr {1.0 + $pitch_y + 2 * $half_y}]
 
 set x_cc [expr {$x_mim_right + 2.0 + 9.7}]
 set y_cc 12.0
@@ -510,11 +513,12 @@ rect metal4 [expr {$x_cc - 0.3}] [expr {$y_gx - 0.15}] [expr {$x_cc + 0.3}] [exp
 via via3 $x_cc $y_gx
 via via4 $x_cc $y_cc 0.2 0.2
 
-# AVDD: TopMetal1 over the cell, down to the AVDD trunk at its port
+# AVDD: TopMetal1 over the MIM, and a strip under 30 um wide (no slits) to the AVDD trunk at its port
 set x_right [expr {$x_cc + 9.7 + 1.0}]
-rect metal6 0.5 0.5 [expr {$x_right - 0.5}] [expr {$height - 0.5}]
+rect metal6 [expr {$x_mim - 1.0}] 0.5 [expr {$x_right - 0.5}] [expr {$height - 0.5}]
 lassign [dict get $port_y AVDD] p1 p2
 lassign [dict get $trunk AVDD] a b
+rect metal6 [expr {$a - 0.5}] [expr {$p1 - 1.0}] $x_mim [expr {$p2 + 1.0}]
 rect metal5 $a $p1 $b $p2
 rect via4 [expr {$a + 0.1}] [expr {$p1 + 0.1}] [expr {$b - 0.1}] [expr {$p2 - 0.1}]
 rect via5 [expr {$a + 0.2}] [expr {$p1 + 0.2}] [expr {$b - 0.2}] [expr {$p2 - 0.2}]
@@ -522,7 +526,7 @@ rect via5 [expr {$a + 0.2}] [expr {$p1 + 0.2}] [expr {$b - 0.2}] [expr {$p2 - 0.
 # VLO: a Metal5 bridge from the bottom plate to the VLO trunk at its port
 lassign [dict get $port_y VLO] p1 p2
 lassign [dict get $trunk VLO] a b
-rect metal5 $a $p1 [expr {$x_devices + 1.0}] $p2
+rect metal5 $a $p1 [expr {$x_mim + 1.0}] $p2
 rect via4 [expr {$a + 0.1}] [expr {$p1 + 0.1}] [expr {$b - 0.1}] [expr {$p2 - 0.1}]
 
 # PORTS AND INNER NETS
