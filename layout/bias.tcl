@@ -310,7 +310,6 @@ proc channel {row dir nets y} {
 
 # PLACEMENT
 fresh bias_h
-set devices {}
 set rows {}
 set tracks {}
 set hints {}
@@ -338,8 +337,9 @@ set y_r [expr {$y + 2.2}]
 set l_rlo 184.6
 set x_rlo [expr {$x_devices + 1.5 + $l_rlo / 2}]
 lappend hints [resistor $row RLO 1 $l_rlo $x_rlo $y_r AVDD B AVDD]
-set x_rv [expr {$x_rlo + $l_rlo / 2 + $group_gap + 2.0 + 50.0}]
-lappend hints [resistor $row RV 1 100 $x_rv $y_r VR AVSS AVSS]
+set l_rv 100.0
+set x_rv [expr {$x_rlo + $l_rlo / 2 + $group_gap + 2.0 + $l_rv / 2}]
+lappend hints [resistor $row RV 1 $l_rv $x_rv $y_r VR AVSS AVSS]
 set y [expr {$y_r + 2.8}]
 
 foreach {row groups} $row_defs {
@@ -426,7 +426,7 @@ foreach net [lsort [dict keys $net_tracks]] {
     set xs {}
     foreach t [dict get $net_tracks $net] {
         set key [lindex $t 0],$net
-        if {[info exists span] && [dict exists $span $key]} { lappend xs {*}[dict get $span $key] }
+        lappend xs {*}[dict get $span $key]
     }
     set x [expr {max(16.0, [tcl::mathfunc::min {*}$xs] - 1.0)}]
     while 1 {
@@ -472,9 +472,10 @@ dict for {net list} $net_tracks {
 # VLO CAPACITOR
 # CLO0..CLO13 stand in two rows of seven over the devices: at 72,000 um2 the MIM is four times the
 # devices' area, and over them it costs no area of its own. It starts right of the unmatched groups
-# at the left, so GB and the power-down nets there stay out from under VLO's plate. Metal5 under it is VLO's bottom plate
-# alone (one plate under all eight), so the devices are wired on Metal1 to Metal4; TopMetal1 over
-# the whole cell is AVDD and joins the top plates. CC stands beside the array at RZ's GX end.
+# at the left, so GB and the power-down nets there stay out from under VLO's plate. Metal5 under
+# it is VLO's bottom plate alone (one plate under all fourteen), so the devices are wired on Metal1
+# to Metal4; TopMetal1 over it is AVDD and joins the top plates. CC stands beside the array at RZ's
+# GX end.
 proc mim {name w l x y} {
     set cell bias_[string tolower $name]
     fresh $cell

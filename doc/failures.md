@@ -312,3 +312,28 @@ with the sizes edited); 6 um of NMOS gave 2.11 ns, 8 um 2.17 ns, 8 um with 0.5 u
 layout/swdrv.tcl together; swdrv grew from 23 to 25 um in height. The NMOS is now 16 times the PMOS
 (11 before), so the flip at ss_cold with AVDD 3.6 V keeps its margin. The window bench on the redrawn
 cell gives 0.567 to 2.181 ns, and the flow 0.080 ns of setup and 0.107 ns of hold slack.
+
+## bias
+
+**VLO's MIM devices too large (layout).** The eight 95 x 95 um cap_cmim of the schematic failed the
+kit's DRC: a MIM device may hold at most 5625 um² (MIM.g). **Fix:** 14 cap_cmim of 54.3 x 95 um, the
+same 72,200 um² and 109.1 pF with their perimeters (108.9 pF before), in xschem/bias.sch and
+layout/bias.tcl together; they stand in two rows of seven.
+
+**Old device cells left in the drawing (layout).** After the MIM change DRC still found two 95 x 95
+um MIMs. The script cleared the cells it reloads from build/layout over ±300 um only, and the 435 um
+wide bias_h kept the right part of the previous run. The clearing box is now ±2000 um.
+
+**rppd without EXTBlock (layout).** Magic's GDS had no EXTBlock (111/0) over the three resistors, so
+the extraction read back from that GDS would find no rppd; 'property MASKHINTS_EXTBLOCK' set from
+the script reaches the GDS in the same session, but Magic 8.3.629 saves it empty. The script writes
+the hint, the resistor's poly grown by 0.18 um as the kit's cifout rule means it, into the saved
+bias.mag, and LVS then matches RV, RLO and RZ.
+
+**Phase margin lost to GB's wiring (extracted layout).** On the first drawn bias the vloloop bench
+gave 50.7, 49.2 and 51.8 degrees at tt, ss_cold and ff_hot (500 uA sink), against 60.7 degrees worst
+on the schematic: GB carried 42 fF of wiring, 14 fF of it to VLO's Metal5 plate above its trunk and
+10 fF to the trunk of C beside it, which moves RZ's pole under the crossing. **Fix:** the MIM starts
+right of the unmatched groups at the left (x = 62 um), so GB, MB's group and the power-down nets lie
+outside its plate, and the Metal4 trunks keep 1 um apart. GB has 28 fF, and the margins are 55.3,
+53.9 and 56.2 degrees.
