@@ -87,7 +87,7 @@ proc device {row name type w l nf x y0 g s d} {
 }
 
 # rppd drawn upright by its generator and placed turned, so its length runs along x; returns the
-# poly's box for the EXTBlock mask hint
+# box of its EXTBlock mask hint
 proc resistor {row name w l xc yc n1 n2 body} {
     global stubs
     set cell bias_[string tolower $name]
@@ -119,7 +119,7 @@ proc resistor {row name w l xc yc n1 n2 body} {
 }
 
 # WELLS AND TAPS
-# A tap strip runs under each group of devices that share a body, 1.2 um below their channels; an
+# A tap strip runs under each group of devices that share a body, 1.2 um below their gates; an
 # NWell covers a PMOS group with its strip. The strip reaches its body's track through the stubs at
 # both ends.
 proc tap {row x1 x2 y0 kind body} {
