@@ -40,7 +40,7 @@ include rtl/ctrl.mk
 # rload keeps its rppd segments as read-only GDS cells beside it (rload_seg), which hold their EXTBlock.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CELLSW_CELLS := cellsw cellsw8 cellsw4 cellsw2 cellsw1
-LAYOUTS := build/layout/csarray.mag build/layout/swdrv.mag build/layout/clkdrv.mag build/layout/rload.mag $(CELLSW_CELLS:%=build/layout/%.mag)
+LAYOUTS := build/layout/csarray.mag build/layout/swdrv.mag build/layout/clkdrv.mag build/layout/rload.mag build/layout/bias.mag $(CELLSW_CELLS:%=build/layout/%.mag)
 layout: $(LAYOUTS)
 
 # $(1): the script's name; $(2): the cells it writes
@@ -59,6 +59,8 @@ build/layout/clkdrv.mag: layout/clkdrv.tcl
 	$(call draw,clkdrv,clkdrv)
 build/layout/rload.mag: layout/rload.tcl layout/rload_extblock.py
 	$(call draw,rload,rload)
+build/layout/bias.mag: layout/bias.tcl
+	$(call draw,bias,bias)
 $(CELLSW_CELLS:%=build/layout/%.mag) &: layout/cellsw.tcl
 	$(call draw,cellsw,$(CELLSW_CELLS))
 

@@ -344,3 +344,28 @@ one is the charge that the binary cells' gates couple into IOP and ION, which do
 their current because they keep the unary cell's footprint and rails. The old bench removed all gate
 feed-through with its units-off run and read 5.2 ps for B[0]. Not mended yet: the skew bench will
 read it again on the drawn core.
+
+## bias
+
+**VLO's MIM devices too large (layout).** The eight 95 x 95 um cap_cmim of the schematic failed the
+kit's DRC: a MIM device may hold at most 5625 um² (MIM.g). **Fix:** 14 cap_cmim of 54.3 x 95 um, the
+same 72,200 um² and 109.1 pF with their perimeters (108.9 pF before), in xschem/bias.sch and
+layout/bias.tcl together; they stand in two rows of seven.
+
+**Old device cells left in the drawing (layout).** After the MIM change DRC still found two 95 x 95
+um MIMs. The script cleared the cells it reloads from build/layout over ±300 um only, and the 435 um
+wide bias_h kept the right part of the previous run. The clearing box is now ±2000 um.
+
+**rppd without EXTBlock (layout).** Magic's GDS had no EXTBlock (111/0) over the three resistors, so
+the extraction read back from that GDS would find no rppd; 'property MASKHINTS_EXTBLOCK' set from
+the script reaches the GDS in the same session, but Magic 8.3.629 saves it empty. The script writes
+the hint, the resistor's poly grown by 0.18 um as the kit's cifout rule means it, into the saved
+bias.mag, and LVS then matches RV, RLO and RZ.
+
+**Phase margin lost to GB's wiring (extracted layout).** On the first drawn bias the vloloop bench
+gave 50.7, 49.2 and 51.8 degrees at tt, ss_cold and ff_hot (500 uA sink), against 60.7 degrees worst
+on the schematic: GB carried 42 fF of wiring, 14 fF of it to VLO's Metal5 plate above its trunk and
+10 fF to the trunk of C beside it, which moves RZ's pole under the crossing. **Fix:** the MIM starts
+right of the unmatched groups at the left (x = 62 um), so GB, MB's group and the power-down nets lie
+outside its plate, and the Metal4 trunks keep 1 um apart. GB has 28 fF, and the margins are 55.3,
+53.9 and 56.2 degrees.
