@@ -11,9 +11,10 @@ STIMULI := benches/stim/func.inc benches/stim/func_codes.txt benches/stim/sfdr23
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup netlists stimuli layout layout-png cellrow-png rnet test pytest signoff flow blocks skew sfdr95-corners step-check vlostep window input-timing crossings plots model-sweep clean
+.PHONY: all setup netlists stimuli layout layout-png cellrow-png core-png rnet test pytest signoff flow blocks skew sfdr95-corners step-check vlostep window input-timing crossings plots model-sweep clean
+# func once at typical: the supplies are set, so the crossing rows' own points are left to CI
 all: setup netlists stimuli layout
-	signoff sim signoff/monsteer.toml func --corner tt
+	signoff sim signoff/monsteer.toml func --corner tt --at vdd=3.3 --at dvdd=1.2
 
 netlists: $(NETLISTS)
 stimuli: $(STIMULI)
@@ -40,7 +41,8 @@ include rtl/ctrl.mk
 # rload keeps its rppd segments as read-only GDS cells beside it (rload_seg), which hold their EXTBlock.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CELLSW_CELLS := cellsw cellsw8 cellsw4 cellsw2 cellsw1
-LAYOUTS := build/layout/csarray.mag build/layout/swdrv.mag build/layout/clkdrv.mag build/layout/rload.mag build/layout/bias.mag $(CELLSW_CELLS:%=build/layout/%.mag)
+CORE_LEAVES := build/layout/csarray.mag build/layout/swdrv.mag build/layout/clkdrv.mag build/layout/bias.mag $(CELLSW_CELLS:%=build/layout/%.mag)
+LAYOUTS := $(CORE_LEAVES) build/layout/rload.mag build/layout/dac_core.mag
 layout: $(LAYOUTS)
 
 # $(1): the script's name; $(2): the cells it writes
@@ -63,6 +65,9 @@ build/layout/bias.mag: layout/bias.tcl
 	$(call draw,bias,bias)
 $(CELLSW_CELLS:%=build/layout/%.mag) &: layout/cellsw.tcl
 	$(call draw,cellsw,$(CELLSW_CELLS))
+# the core places the leaves' cells as they are drawn
+build/layout/dac_core.mag: layout/dac_core.tcl $(CORE_LEAVES)
+	$(call draw,dac_core,dac_core)
 
 # the array with its AVSS source-line network, and without it, from Magic's extraction
 rnet: build/layout/csarray.mag layout/csarray_rnet.py
@@ -85,6 +90,14 @@ cellrow-png: build/layout/swdrv.mag build/layout/cellsw.mag
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/cellrow_gds.tcl < /dev/null > cellrow.gds.log 2>&1
 	@test -s build/layout/cellrow_column.gds || { cat build/layout/cellrow.gds.log; exit 1; }
 	$(PYTHON_EXE) layout/layout_png.py build/layout/cellrow_column.gds doc/cellrow.png
+
+# the drawn core with its blocks named (doc/dac_core.png)
+core-png: build/layout/dac_core.mag
+	@rm -f build/layout/dac_core.gds
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/dac_core_gds.tcl < /dev/null > dac_core.gds.log 2>&1
+	@test -s build/layout/dac_core.gds || { cat build/layout/dac_core.gds.log; exit 1; }
+	$(PYTHON_EXE) layout/layout_png.py build/layout/dac_core.gds doc/dac_core.png "unit array=csarray" \
+		"cell row=swdrv,cellsw,cellsw8,cellsw4,cellsw2,cellsw1" "clkdrv=clkdrv" "bias=bias"
 
 $(STIMULI) &: benches/make_stimuli.py measure/stimulus.py measure/model.py
 	$(PYTHON) benches/make_stimuli.py

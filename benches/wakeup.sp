@@ -56,8 +56,8 @@ Vion outn ion 0
 Xload avdd outp outn rload
 
 * TRANSIENT
-* Maximum step 100 ps, as each output is read once a clock, 2.5 ns after the cells could switch.
-.param maxstep=100p
+* Maximum step 200 ps, as each output is read once a clock, 2.5 ns after the cells could switch.
+.param maxstep=200p
 .csparam maxstep={maxstep}
 .control
 set wr_singlescale

@@ -64,44 +64,4 @@ Xcb1 AVSS VCAS SB[1] GPB1 GNB1 IOP ION cellsw2
 Xdb0 AVDD AVSS DVDD DVSS VLO CK CKB B[0] GPB0 GNB0 swdrv
 Xcb0 AVSS VCAS SB[0] GPB0 GNB0 IOP ION cellsw1
 
-* ---- estimated wire loads (cparasitic follows the cap corner)
-* The cell row is drawn: swdrv and the switch cells carry CK, CKB, VLO, DVSS, VCAS, IOP and ION in
-* full-width rails that join by abutment, so each cell's extraction holds its piece of those buses.
-* The routes between the blocks stay estimated until the core is assembled.
-* clkdrv's outputs to the row's rails at its middle, about 30 um of Metal3: 5 fF
-XwCK CK AVSS cparasitic c=5f
-XwCKB CKB AVSS cparasitic c=5f
-* Drain lines are drawn up to the array's bottom edge. What is left is the route from the edge to
-* each cell of the 228 um row, up to about 170 um of Metal2 at 0.08 fF/um: 14 fF.
-XwS14 S[14] AVSS cparasitic c=14f
-XwS13 S[13] AVSS cparasitic c=14f
-XwS12 S[12] AVSS cparasitic c=14f
-XwS11 S[11] AVSS cparasitic c=14f
-XwS10 S[10] AVSS cparasitic c=14f
-XwS9 S[9] AVSS cparasitic c=14f
-XwS8 S[8] AVSS cparasitic c=14f
-XwS7 S[7] AVSS cparasitic c=14f
-XwS6 S[6] AVSS cparasitic c=14f
-XwS5 S[5] AVSS cparasitic c=14f
-XwS4 S[4] AVSS cparasitic c=14f
-XwS3 S[3] AVSS cparasitic c=14f
-XwS2 S[2] AVSS cparasitic c=14f
-XwS1 S[1] AVSS cparasitic c=14f
-XwS0 S[0] AVSS cparasitic c=14f
-XwSB3 SB[3] AVSS cparasitic c=14f
-XwSB2 SB[2] AVSS cparasitic c=14f
-XwSB1 SB[1] AVSS cparasitic c=14f
-XwSB0 SB[0] AVSS cparasitic c=14f
-* output bus from the row's end to the core's edge, about 30 um of wide Metal4: 10 fF a side
-XwIOP IOP AVSS cparasitic c=10f
-XwION ION AVSS cparasitic c=10f
-* VCAS and VLO from bias to the row, about 60 um: 10 fF each
-XwVCAS VCAS AVSS cparasitic c=10f
-XwVLO VLO AVSS cparasitic c=10f
-* VBN and REF are drawn inside the array, from bias to its edge about 60 um: 5 fF each
-XwVBN VBN AVSS cparasitic c=5f
-XwREF REF AVSS cparasitic c=5f
-* DVSS from the row's rail to bias and clkdrv, which keeps the logic's switching current out of
-* the array's AVSS
-XwDVSS DVSS AVSS cparasitic c=10f
 .ends dac_core

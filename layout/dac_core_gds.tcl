@@ -1,0 +1,3 @@
+load dac_core
+gds write dac_core.gds
+quit -noprompt
