@@ -39,12 +39,13 @@ Xdut avdd 0 ldvdd dvss clk rst_n pd d7 d6 d5 d4 d3 d2 d1 d0 iref outp outn monst
 .control
 set wr_singlescale
 set wr_vecnames
-save v(outp) v(outn) v(clk) v(avdd) v(xdut.xcore.ckb) v(xdut.xcore.xd14.ls) v(xdut.xcore.xd13.ls) v(xdut.xcore.xd12.ls) v(xdut.xcore.xd11.ls) v(xdut.xcore.xd10.ls) v(xdut.xcore.xd9.ls) v(xdut.xcore.xd8.ls) v(xdut.xcore.xd7.ls) v(xdut.xcore.xd6.ls) v(xdut.xcore.xd5.ls) v(xdut.xcore.xd4.ls) v(xdut.xcore.xd3.ls) v(xdut.xcore.xd2.ls) v(xdut.xcore.xd1.ls) v(xdut.xcore.xd0.ls) v(xdut.xcore.xdb3.ls) v(xdut.xcore.xdb2.ls) v(xdut.xcore.xdb1.ls) v(xdut.xcore.xdb0.ls)
+* dac_core is simulated from its flat extraction, where each driver's ls is the net xd14_ls and so on
+save v(outp) v(outn) v(clk) v(avdd) v(xdut.xcore.ckb) v(xdut.xcore.xd14_ls) v(xdut.xcore.xd13_ls) v(xdut.xcore.xd12_ls) v(xdut.xcore.xd11_ls) v(xdut.xcore.xd10_ls) v(xdut.xcore.xd9_ls) v(xdut.xcore.xd8_ls) v(xdut.xcore.xd7_ls) v(xdut.xcore.xd6_ls) v(xdut.xcore.xd5_ls) v(xdut.xcore.xd4_ls) v(xdut.xcore.xd3_ls) v(xdut.xcore.xd2_ls) v(xdut.xcore.xd1_ls) v(xdut.xcore.xd0_ls) v(xdut.xcore.xdb3_ls) v(xdut.xcore.xdb2_ls) v(xdut.xcore.xdb1_ls) v(xdut.xcore.xdb0_ls)
 run
 wrdata func.txt v(outn)-v(outp) v(clk)
 
 * latch clock and latch inputs
 * The latch is transparent while CKB is high, so its clock is written as AVDD - CKB, in CK's sense.
-wrdata latch.txt v(avdd)-v(xdut.xcore.ckb) v(xdut.xcore.xd14.ls) v(xdut.xcore.xd13.ls) v(xdut.xcore.xd12.ls) v(xdut.xcore.xd11.ls) v(xdut.xcore.xd10.ls) v(xdut.xcore.xd9.ls) v(xdut.xcore.xd8.ls) v(xdut.xcore.xd7.ls) v(xdut.xcore.xd6.ls) v(xdut.xcore.xd5.ls) v(xdut.xcore.xd4.ls) v(xdut.xcore.xd3.ls) v(xdut.xcore.xd2.ls) v(xdut.xcore.xd1.ls) v(xdut.xcore.xd0.ls) v(xdut.xcore.xdb3.ls) v(xdut.xcore.xdb2.ls) v(xdut.xcore.xdb1.ls) v(xdut.xcore.xdb0.ls)
+wrdata latch.txt v(avdd)-v(xdut.xcore.ckb) v(xdut.xcore.xd14_ls) v(xdut.xcore.xd13_ls) v(xdut.xcore.xd12_ls) v(xdut.xcore.xd11_ls) v(xdut.xcore.xd10_ls) v(xdut.xcore.xd9_ls) v(xdut.xcore.xd8_ls) v(xdut.xcore.xd7_ls) v(xdut.xcore.xd6_ls) v(xdut.xcore.xd5_ls) v(xdut.xcore.xd4_ls) v(xdut.xcore.xd3_ls) v(xdut.xcore.xd2_ls) v(xdut.xcore.xd1_ls) v(xdut.xcore.xd0_ls) v(xdut.xcore.xdb3_ls) v(xdut.xcore.xdb2_ls) v(xdut.xcore.xdb1_ls) v(xdut.xcore.xdb0_ls)
 .endc
 .end

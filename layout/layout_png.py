@@ -57,6 +57,7 @@ for block in blocks:
     mark.fmt_y = ""
     view.insert_annotation(mark)
 
-box = top.dbbox().enlarged(2, 2)
-width = 800
+# room above the top blocks for their names
+box = top.dbbox().enlarged(2, 12 if blocks else 2)
+width = 1000 if blocks else 800
 view.save_image_with_options(png, width, round(width * box.height() / box.width()), 1, 1, 0, box, False)
