@@ -14,13 +14,16 @@ set pair_x 4.0              ;# MSP's centre, on the GP pin; MSN mirrors it
 set load_x 2.2              ;# MLP's centre; MLN mirrors it
 set vcas_x 3.6              ;# VCAS drops, mirrored
 
-# per cell: cascode finger width and fingers, switch finger width and fingers, gate load width
+set plate_x 2.6             ;# inner edge of GP's balance plate; GN's mirrors it
+
+# per cell: cascode finger width and fingers, switch finger width and fingers, gate load width,
+# balance plate width and height
 set cells {
-    cellsw  {10 4 5 2 0}
-    cellsw8 {10 2 5 1 2.4}
-    cellsw4 {10 1 2.5 1 3.6}
-    cellsw2 {5 1 1.25 1 4.2}
-    cellsw1 {2.5 1 0.625 1 4.5}
+    cellsw  {10 4 5 2 0 0 0}
+    cellsw8 {10 2 5 1 2.4 2.3 2.1}
+    cellsw4 {10 1 2.5 1 3.6 2.3 2.0}
+    cellsw2 {5 1 1.25 1 4.2 2.05 2.0}
+    cellsw1 {2.5 1 0.625 1 4.5 1.9 2.0}
 }
 
 proc snap {v} {
@@ -99,8 +102,8 @@ proc channel_width {l nf} {
 # CELL
 proc draw_cell {cell sizes} {
     global width height axis avss_rail vcas_rail tap_band iop_rail ion_rail cas_top cn_strap
-    global pair_bottom pair_x load_x vcas_x
-    lassign $sizes cas_w cas_nf sw_w sw_nf load_w
+    global pair_bottom pair_x load_x vcas_x plate_x
+    lassign $sizes cas_w cas_nf sw_w sw_nf load_w plate_w plate_h
 
     set cas_channel [draw_device ${cell}_mcas $cas_w 0.5 $cas_nf 0]
     set sw_channel [draw_device ${cell}_msw $sw_w 0.45 $sw_nf 1]
@@ -210,7 +213,8 @@ proc draw_cell {cell sizes} {
     set vy0 [expr {$pb + 0.1}]
     set vy1 [expr {max($pt - 0.1, $vy0 + 0.2)}]
     foreach x [list $iop_x [mirror $iop_x]] rail [list $iop_rail $ion_rail] {
-        rect metal2 [expr {$x - 0.1}] [expr {$pb - 0.1}] [expr {$x + 0.1}] [expr {$pt + 0.25}]
+        # the drain's Metal2 ends with the channel, short of its own gate's strap
+        rect metal2 [expr {$x - 0.1}] [expr {$pb - 0.1}] [expr {$x + 0.1}] $pt
         rect metal3 [expr {$x - 0.15}] [expr {min($stub0, $vy0 - 0.05)}] [expr {$x + 0.15}] $stub1
         rect via2 [expr {$x - 0.1}] $vy0 [expr {$x + 0.1}] $vy1
         rect via3 [expr {$x - 0.1}] [expr {[lindex $rail 0] + 0.25}] [expr {$x + 0.1}] [expr {[lindex $rail 1] - 0.25}]
@@ -228,7 +232,8 @@ proc draw_cell {cell sizes} {
     }
 
     # GATE LOADS
-    # MLP beside the cascode, fed from GP's via by a branch; drain and source down to AVSS
+    # MLP beside the cascode, fed from GP's via by a branch; drain and source down to AVSS.
+    # MLP's and MLN's gate lines rise across both output rails to carry the balance plates.
     if {$load_w > 0} {
         set lx0 [expr {$load_x - 0.225}]
         set ly0 [expr {$cas_top - $load_w}]
@@ -244,8 +249,24 @@ proc draw_cell {cell sizes} {
             rect metal1 [expr {$x - 0.225}] [expr {$lt + 0.14}] [expr {$x + 0.225}] [expr {$lt + 0.30}]
             rect metal1 [expr {$x - 0.1}] [expr {$lt + 0.14}] [expr {$x + 0.1}] $load_via
             via12 $x $load_via
-            rect metal2 [expr {$x - 0.2}] $load_via [expr {$x + 0.2}] [expr {$via_y + 0.2}]
+            rect metal2 [expr {$x - 0.2}] $load_via [expr {$x + 0.2}] [expr {max($via_y, [lindex $ion_rail 1] - 0.3) + 0.2}]
             rect metal2 [expr {min($x, $gx) - 0.2}] [expr {$via_y - 0.2}] [expr {max($x, $gx) + 0.2}] [expr {$via_y + 0.2}]
+        }
+
+        # BALANCE PLATES
+        # Each switch's gate couples into its own drain's stub and rail more than into the other
+        # side's, which puts a fixed charge into IOP - ION at every switching and makes a small cell
+        # late. A Metal3 plate under the other side's rail (GP's under ION, GN's under IOP) brings a
+        # binary cell's difference down to a unary cell's share for its current; the sizes are set
+        # from the cells' extractions. The plates stay clear of the pair and of cn, because a gate's
+        # coupling to cn moves the cell early by about as much.
+        foreach x [list $load_x [mirror $load_x]] rail [list $ion_rail $iop_rail] edge [list $plate_x [mirror $plate_x]] side {-1 1} {
+            if {$plate_w > 0} {
+                set py [expr {([lindex $rail 0] + [lindex $rail 1]) / 2}]
+                set far [expr {$edge + $side * $plate_w}]
+                rect metal3 [expr {min($edge, $far)}] [expr {$py - $plate_h / 2}] [expr {max($edge, $far)}] [expr {$py + $plate_h / 2}]
+                via23 $x $py
+            }
         }
     }
 
