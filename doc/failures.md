@@ -342,5 +342,26 @@ budget: B[0] 15.4 ps, B[1] 7.7 ps after the unary cells, and every cell 5.2 ps l
 rising than falling. On the schematic leaves the spread is 1.3 ps. The cause is not traced. A likely
 one is the charge that the binary cells' gates couple into IOP and ION, which does not scale with
 their current because they keep the unary cell's footprint and rails. The old bench removed all gate
-feed-through with its units-off run and read 5.2 ps for B[0]. Not mended yet: the skew bench will
-read it again on the drawn core.
+feed-through with its units-off run and read 5.2 ps for B[0]. The cause was confirmed and mended in
+the switch cells' layout (see "cellsw: the gates' charge into the outputs" below).
+
+## cellsw: the gates' charge into the outputs (skew bench, extracted leaves)
+
+**The binary cells were late by their gates' coupling.** In every cell each gate couples into its
+own drain's stub and rail more than into the other side's (cellsw1: GP-IOP 0.349 fF against GP-ION
+0.097 fF). The difference, (GP-IOP − GP-ION) − (GN-IOP − GN-ION), is 0.45 to 0.85 fF in the binary
+cells, nearly the unary cell's 0.75 fF, so per unit of current it is up to 10 times the unary cell's.
+At 38 ps per fF per unit it predicts B[0] +15.3, B[1] +8.0, B[2] +4.3 and B[3] +2.3 ps after the
+unary cells, against +15.4, +7.7, +4.2 and +3.3 ps measured. **Fix:** a Metal3 plate on each gate
+load's line, under the other side's rail, sized per cell from its extraction so that every binary
+cell's difference is the unary cell's share per unit (0.043 fF). The drain's Metal2 also ends with
+the channel now. The spread at tt fell from 20.7 to 7.2 ps.
+
+**A first mend moved the binary cells early.** Zeroing the difference in every cell, the unary one
+included, with the gate lines moved between the pair and run down to the lower rail, left B[0] 4.4 ps
+early. Setting only the binary cells to the unary cell's share on the same wiring left it 8.4 ps
+early. That wiring coupled each gate to cn (0.2 fF in cellsw1, against 0.024 fF before). We take
+the reason to be that GP and GN reach cn at different moments of the switching, so their charges
+leave through different switches; the runs show only that the shift went away with the coupling.
+**Fix:** the plates hang from the gate loads' lines at the cell's sides,
+clear of the pair, and the gates' couplings to cn and to each other are as before.

@@ -122,11 +122,11 @@ Each configuration runs the kit's KLayout DRC (no error in any), LVS against the
 |---|---|---|---|---|---|
 | csarray | unary_lines: worst unary line against the mean line (LSB), 10 samples | ≤ 0.3 | 0.176 | 0.194 | 0.161 |
 | swdrv | crossing: GP and GN below AVDD, the worse direction (V), unary switch pair as load | ≤ 0.15 | 0.0136 | 0.0119 | 0.0157 |
-| cellsw | output impedance at 23.4375 MHz (kOhm) | ≥ 63 | 972 | 975 | 969 |
-| cellsw8 | the same | ≥ 126 | 1,188 | 1,180 | 1,194 |
-| cellsw4 | the same | ≥ 252 | 1,679 | 1,671 | 1,686 |
-| cellsw2 | the same | ≥ 504 | 2,082 | 2,076 | 2,087 |
-| cellsw1 | the same | ≥ 1,008 | 2,370 | 2,367 | 2,373 |
+| cellsw | output impedance at 23.4375 MHz (kOhm) | ≥ 63 | 978 | 981 | 975 |
+| cellsw8 | the same | ≥ 126 | 1,134 | 1,126 | 1,140 |
+| cellsw4 | the same | ≥ 252 | 1,578 | 1,571 | 1,584 |
+| cellsw2 | the same | ≥ 504 | 1,931 | 1,926 | 1,935 |
+| cellsw1 | the same | ≥ 1,008 | 2,172 | 2,169 | 2,175 |
 | clkdrv | ckb_fall_delay: CLK's rise to CKB's fall (ns), ff, −40 C, AVDD 3.0 V, DVDD 1.32 V | ≤ 0.600 | | | 0.486 |
 | clkdrv | ckb_rise_delay: CLK's fall to CKB's rise (ns), ss, 85 C, AVDD 3.6 V, DVDD 1.08 V | ≥ 0.834 | | 0.907 | |
 
@@ -134,8 +134,13 @@ Each configuration runs the kit's KLayout DRC (no error in any), LVS against the
 |---|---|---|
 | csarray | 2,754 | 101.65 × 168.27 |
 | swdrv | 52.2 | 12.00 × 25.00 |
-| cellsw, cellsw8, cellsw4, cellsw2, cellsw1 | 25.1, 19.6, 15.8, 14.5, 13.9 | 12.00 × 20.60 each |
+| cellsw, cellsw8, cellsw4, cellsw2, cellsw1 | 25.0, 20.7, 17.0, 15.7, 15.2 | 12.00 × 20.60 each |
 | clkdrv | 72.2 | 25.08 × 33.20 |
+
+The cellsw rows and wiring are from `signoff run signoff/cellsw.toml -j 2` (2026-12-23, SIGNOFF PASS)
+after the balance plates went in. Before them the same run gave 969 to 975, 1,180 to 1,194, 1,671 to
+1,686, 2,076 to 2,087 and 2,367 to 2,373 kOhm. The plates add about 0.4 fF from each output to a
+gate in the binary cells, which costs them 4 to 8 % of their impedance.
 
 The switch cells' impedance on their schematics (`signoff sim signoff/cellsw.toml zout --schematic`,
 tt) is 1,195 / 1,857 / 3,595 / 7,088 / 13,706 kOhm; about 2.6 fF of IOP wiring (the Metal4 rails'
@@ -191,6 +196,49 @@ ps later with its line rising than falling. B[0]'s 15.4 ps is 0.49 fC on its 31.
 bench, which subtracted a run with the watched units off and so removed the gates' feed-through,
 read 5.2 ps for the same cell. The drawn core is therefore expected to miss the budget on this
 method unless the binary cells' gate coupling to IOP and ION is cut or scaled with their current.
+
+### skew on dac_core whole with the leaves extracted (2026-12-23)
+
+These runs take dac_core from spice/dac_core.spice with every drawn leaf extracted. For them alone
+"dac_core" was taken out of signoff/monsteer.toml's library.cells and its [[cell]] entry dropped,
+and they were run with `signoff sim signoff/monsteer.toml skew --corner CORNER`. The method is the
+one above. Before is the layout of the switch cells without balance plates, after is with them.
+Instants are delays after CLK's 50 % fall (ps), line rising / line falling.
+
+| cell | tt, before | tt, after | ss_cold, after | ff_hot, after |
+|---|---|---|---|---|
+| T[14] | 863.27 / 857.91 | 863.12 / 857.76 | 1116.9 / 1111.7 | 742.12 / 736.99 |
+| T[5] | 863.41 / 858.18 | 863.26 / 858.03 | 1117.1 / 1112.0 | 742.24 / 737.22 |
+| T[0] | 863.22 / 857.99 | 863.07 / 857.84 | 1116.8 / 1111.8 | 742.08 / 737.04 |
+| B[3] | 866.57 / 861.35 | 864.96 / 859.80 | 1119.2 / 1114.2 | 743.71 / 738.71 |
+| B[2] | 867.53 / 862.33 | 863.84 / 858.72 | 1118.4 / 1113.6 | 742.58 / 737.60 |
+| B[1] | 870.99 / 865.97 | 863.72 / 858.77 | 1118.2 / 1113.7 | 742.46 / 737.63 |
+| B[0] | 878.62 / 873.63 | 864.32 / 859.40 | 1118.8 / 1114.3 | 743.02 / 738.23 |
+| spread of all 14 instants | 20.71 | 7.20 | 7.47 | 6.72 |
+| rise less fall (direction) | 5.18 | 5.14 | 4.87 | 4.97 |
+| CPU time (s) | not timed | 199 | 203 | 222 |
+
+The budget is 10 ps. The binary cells now sit 0.4 to 2.4 ps after the unary cells at the three corners,
+and the spread is mostly the 5 ps between a line's rise and its fall, which every cell shows alike.
+
+The cells' extractions (capacitance only, `signoff extract signoff/cellsw.toml CELL`) give these
+couplings from the gates into the outputs (fF), the first four after the plates. The difference is (GP-IOP − GP-ION) − (GN-IOP −
+GN-ION), and per unit it is that over the cell's units.
+
+| cell | GP-IOP | GP-ION | GN-ION | GN-IOP | difference before | difference after | after, per unit |
+|---|---|---|---|---|---|---|---|
+| cellsw | 0.377 | 0.040 | 0.385 | 0.032 | 0.745 | 0.691 | 0.043 |
+| cellsw8 | 0.603 | 0.443 | 0.622 | 0.426 | 0.851 | 0.356 | 0.045 |
+| cellsw4 | 0.496 | 0.475 | 0.567 | 0.424 | 0.638 | 0.164 | 0.041 |
+| cellsw2 | 0.471 | 0.452 | 0.497 | 0.432 | 0.513 | 0.084 | 0.042 |
+| cellsw1 | 0.457 | 0.435 | 0.459 | 0.434 | 0.449 | 0.047 | 0.047 |
+
+The unary cell's difference is mostly its poly fingers beside its drain's contacts, which grows with
+the switch width as the devices' own overlap does. The binary cells are therefore set to the unary
+cell's share per unit rather than to zero. The plates are sized from these extractions, and the
+skew runs above only check them. Removing cellsw1's plate alone raised its difference by 0.24 fF and
+moved B[0] 9.0 ps later at tt, which puts the bench's sensitivity at 38 ps per fF of difference per
+unit (about 1.2 V of gate swing over the 31.6 uA unit step).
 
 ### The model bench on dac_core whole (`signoff sim signoff/monsteer.toml model --corner tt`, 2026-12-23)
 
