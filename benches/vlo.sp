@@ -100,7 +100,8 @@ Ctp iop avdd 2p
 Ctn ion avdd 2p
 
 * WIRE LOADS
-* estimated as in dac_core (the kit's cparasitic follows the cap corner)
+* estimated for the routes between the blocks, which this bench builds from its parts (the kit's
+* cparasitic follows the cap corner)
 XwCK ck 0 cparasitic c=40f
 XwCKB ckb 0 cparasitic c=40f
 XwVLO vlo 0 cparasitic c=50f

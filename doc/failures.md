@@ -342,8 +342,8 @@ budget: B[0] 15.4 ps, B[1] 7.7 ps after the unary cells, and every cell 5.2 ps l
 rising than falling. On the schematic leaves the spread is 1.3 ps. The cause is not traced. A likely
 one is the charge that the binary cells' gates couple into IOP and ION, which does not scale with
 their current because they keep the unary cell's footprint and rails. The old bench removed all gate
-feed-through with its units-off run and read 5.2 ps for B[0]. Not mended yet: the skew bench will
-read it again on the drawn core.
+feed-through with its units-off run and read 5.2 ps for B[0]. The cause was confirmed and mended in
+the switch cells' layout (see "cellsw: the gates' charge into the outputs" below).
 
 ## bias
 
@@ -370,9 +370,6 @@ right of the unmatched groups at the left (x = 62 um), so GB, MB's group and the
 outside its plate, and the Metal4 trunks keep 1 um apart. GB has 28 fF, and the margins are 55.3,
 53.9 and 56.2 degrees.
 
-feed-through with its units-off run and read 5.2 ps for B[0]. The cause was confirmed and mended in
-the switch cells' layout (see "cellsw: the gates' charge into the outputs" below).
-
 ## cellsw: the gates' charge into the outputs (skew bench, extracted leaves)
 
 **The binary cells were late by their gates' coupling.** In every cell each gate couples into its
@@ -393,3 +390,31 @@ the reason to be that GP and GN reach cn at different moments of the switching, 
 leave through different switches; the runs show only that the shift went away with the coupling.
 **Fix:** the plates hang from the gate loads' lines at the cell's sides,
 clear of the pair, and the gates' couplings to cn and to each other are as before.
+
+## dac_core
+
+**A port's pad beside its own track (layout).** The first assembly, tried with a stand-in bias of
+bare Metal3 ports, failed the kit's DRC with a Metal3 notch of 0.065 um at bias's REF port: the pad
+that takes REF from its Metal4 jog down to Metal2 stood just below REF's own track on the same jog.
+The script's search for a free place at each strap skipped the net's own Metal3 altogether. **Fix:**
+the pad first joins any Metal3 of its own net that comes within 0.3 um, and only other nets' Metal3
+is kept clear.
+
+**func lost its latch probes (bench).** With dac_core drawn, func stopped with "no such vector
+xdut.xcore.xd14.ls": the core is one flat extraction, in which each driver's ls is the net xd14_ls,
+and signoff writes a probe over to the flat name only where the deck itself instantiates the drawn
+cell, not through spice/monsteer.spice. **Fix:** func reads xdut.xcore.xd14_ls and so on; window,
+which instantiates dac_core itself, keeps the schematic's names.
+
+**The latches' window lost 18 ps at its late end (extracted core).** On the drawn core the window
+bench gave 0.566 to 2.163 ns at ctrl's pins, against 0.567 to 2.181 ns with the leaves extracted and
+the routes estimated, so flow/ctrl.sdc's 2.18 ns was 17 ps past what the latches take. **Fix:** the
+constraint is 2.16 ns (`set_output_delay -max 2.84`), and the flow's setup slack is 0.060 ns (0.080
+before).
+
+**The binary cells late on the output's charge (extracted core).** The skew bench on the drawn core
+gave 21.0 ps at tt against the 10 ps budget: T[14], T[5] and T[0] within 0.6 ps of each other (the
+clock spine is balanced), B[3] +3.8, B[2] +4.4, B[1] +7.7 and B[0] +15.6 ps after them, and every
+cell 5.1 ps later with its line rising than falling. It is the leaves' own coupling (the same deck on
+the leaves' extractions with estimated routes gave 20.7 ps), not the routes. **Fix:** the switch
+cells' balance plates (cellsw, above); the skew bench on the drawn core then gives 8.3 ps at tt.
