@@ -447,3 +447,81 @@ and at a carry 16 units leaving against 15 arriving 3 ps later would alone give 
 either direction. That is an estimate from the bench's timing, not a run. sfdr95's own distortion fell with the same extraction (58.7 dBc);
 whether it has the same cause was not checked.
 
+
+The drawn core (T1, T3, T5) and what the routes moved
+-----------------------------------------------------
+
+bias, rload and dac_core are now drawn, so the third round's T1, T3 and T5 are covered; T2 (two
+grounds on one substrate) belongs to the macro, which is not drawn yet.
+
+- T1: both circuit faults in drawn blocks patch the schematic and the layout script together. The
+  cascode fault joins the row's VCAS rail to VBN's jog in ``layout/dac_core.tcl`` as well as every
+  cell's VCAS pin to VBN in ``spice/dac_core.spice``; the pull-up fault leaves MPUS out of
+  ``layout/bias.tcl`` as well as ``xschem/bias.sch``. Each build remakes the layouts, and both passed
+  LVS and failed their rows at every corner in the CI run of 3e70a1e (full scale 2.995–3.087 mA in the faults run before CI, model's
+  full scale the same, power-down current 860–1,508 uA). ``benches/vloloop.py`` finds MB as the one
+  sg13_hv_pmos of bias with its gate on GB and VLO on a diffusion terminal (Magic's extraction does not
+  keep drain and source apart) and stops unless it finds exactly one; vlo_stability on the drawn bias
+  is 53.9° at worst.
+- T3: dac_core is a drawn cell of its own (``signoff/dac_core.toml``: DRC, LVS against
+  ``spice/dac_core.spice`` with its leaves, extraction, full scale 4.026–4.050 mA), listed with its
+  layout in ``signoff/monsteer.toml``. The model's block runs and the skew bench take it whole; skew is
+  read one watched cell at a time from the output's charge against the same run with that line held.
+- T5: sfdr23 and the first static sample were run at tt on the drawn core against the leaves'
+  extractions before it went into the benches, and the whole CI projected (README, CPU time).
+
+"Before" is the leaves extracted with the routes between them estimated (the CI run of c6abdd6, or the
+run named); "after" is the drawn core's flat extraction, routes included.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure
+     - Before
+     - After
+     - Run
+   * - Skew over T[14], T[5], T[0], B[3]..B[0], both directions (tt / ss_cold / ff_hot)
+     - 20.7 ps at tt (hand run on the leaves' extractions)
+     - 21.0 / 22.3 / 19.5 ps; 8.3 / 7.6 / 8.0 ps with the switch cells' balance plates
+     - ``signoff sim ... skew``, 2026-12-23
+   * - Latches' window at ctrl's pins
+     - 0.567 / 2.181 ns
+     - 0.566 / 2.163 ns (ctrl.sdc now 2.16 ns)
+     - ``make window``
+   * - Flow's setup / hold slack
+     - 0.080 / 0.107 ns
+     - 0.060 / 0.107 ns
+     - CI runs of c6abdd6 and 3e70a1e
+   * - sfdr23's own distortion, tt / ss_cold / ff_hot
+     - 73.5 / 83.0 / 87.1 dBc
+     - 74.0 / 83.4 / 92.3 dBc
+     - the same
+   * - INL / DNL, worst of 10 samples
+     - 0.251 / 0.177 LSB
+     - 0.323 / 0.210 LSB (new mismatch draws with the flat netlist's device order)
+     - the same
+   * - Wake-up
+     - 0.141–0.146 us
+     - 0.161–0.166 us
+     - the same
+   * - VLO's phase margin
+     - 60.7° (bias a schematic)
+     - 53.9° (bias drawn; the bench places bias and the array alone)
+     - the same
+   * - Glitch impulse at 128 → 127, tt
+     - −0.110 pV·s
+     - −0.072 pV·s
+     - the same
+   * - CI CPU-minutes
+     - 182.4
+     - 187.7 (projected about 207 before two step and run-count changes; README)
+     - the same
+
+The routes themselves moved little: the window lost 18 ps at its late end, which ctrl's constraint
+now follows, and the skew between the row's ends and its middle stayed within 0.6 ps, so the clock
+spine is balanced. The skew miss was the switch cells' own: each gate coupled into its own drain more
+than into the other side's, a fixed charge that a 1-unit cell cannot hide. The balance plates in
+``layout/cellsw.tcl`` bring every binary cell to a unary cell's share per unit. About 5 ps of the
+remaining spread is a line's rise against its fall in every cell, traced to swdrv's q and qb tracks
+(qb sits next to bp and bn); swdrv was not changed.

@@ -99,84 +99,80 @@ leaf's own extraction.
 ## Results
 
 Every figure below was printed by `signoff run` in CI (`bash .ci/run` on a clean clone of commit
-96bbb76 with an empty HOME, 2026-12-23; doc/results.md has every figure by corner, and
-doc/datasheet.md the datasheet). All five configurations end in `SIGNOFF PASS`: monsteer, and
-csarray, swdrv, cellsw and clkdrv for the drawn blocks alone. "from" says what was simulated:
-"extracted cells" is swdrv, the five switch cells, clkdrv and the unit array from their drawn layouts
-(Magic, capacitance only), with bias, rload and the routes between the blocks as schematics and wire
-estimates; "model" is the real-number model with its parameters from block runs at the same corner.
-Mismatch rows take the worst of 10 fixed-seed samples a corner.
+3e70a1e with an empty HOME, 2026-12-23 10:37–11:10; doc/results.md has every figure by corner, and
+doc/datasheet.md the datasheet). All eight configurations end in `SIGNOFF PASS`: monsteer, dac_core,
+and csarray, swdrv, cellsw, clkdrv, bias and rload for the drawn blocks alone. "from" says what was
+simulated: "extracted core" is dac_core's flat extraction from its drawn layout (Magic, capacitance
+only, routes included) with rload extracted too; "model" is the real-number model with its parameters
+from block runs at the same corner. Mismatch rows take the worst of 10 fixed-seed samples a corner.
 
 | row (specification) | limit | result | worst at | from |
 |---|---|---|---|---|
-| INL, endpoint fit, 10 mismatch samples a corner | ≤ 0.7 LSB | 0.251 LSB (0.085–0.251) | ss_cold, sample 3 | extracted cells |
-| DNL, same runs | ≤ 0.5 LSB | 0.177 LSB (0.078–0.177) | ss_cold, sample 10 | extracted cells |
-| SFDR, 23.4375 MHz, 128 samples, full scale | ≥ 50 dBc | 61.38 dBc (61.38–61.46); the ideal held vector gives 61.38, the DAC's own distortion is 73.5–87.1 dBc | tt | extracted cells |
-| full-scale current | 3.8–4.2 mA | 4.026–4.050 mA | ss_cold | extracted cells |
-| wake-up to 0.5 LSB of mid-scale | ≤ 1 us | 0.146 us (0.141–0.146) | ss_cold, ff_hot | extracted cells |
-| AVDD current in power-down, 85 C | ≤ 2 uA | 0.050 uA (0.022–0.050) | ff_hot | extracted cells |
-| power, 95.3125 MHz tone | ≤ 32 mW | 20.2 mW | tt | extracted cells |
-| whole circuit, worst sampled error (func_tt, func) | ≤ 1 LSB | 0.016 LSB (0.010–0.016) | ss_cold | extracted cells |
-| stability of VLO's recharge loop, worst phase margin | ≥ 45° | 60.7° (60.7–61.7) | ss_cold | extracted cells |
-| model against transistors, SFDR at 23.4375 MHz (model_agreement) | ≤ 3 dB | 0.059 dB (0.040–0.059) | ff_hot | model and extracted cells |
-| stretch: SFDR at 95.3125 MHz | ≥ 45 dBc | 58.69 dBc; ideal vector 58.90, own distortion 58.69 dBc at the bench's 50 ps step | tt | extracted cells |
-| stretch: SNDR near Nyquist, 2,048 samples at 95.41 MHz | ≥ 47 dB | 47.43 dB (47.43–47.54) with a .noise estimate, 47.51 without | tt | model |
+| INL, endpoint fit, 10 mismatch samples a corner | ≤ 0.7 LSB | 0.323 LSB (0.098–0.323) | ss_cold, sample 8 | extracted core |
+| DNL, same runs | ≤ 0.5 LSB | 0.210 LSB (0.081–0.210) | ss_cold, sample 1 | extracted core |
+| SFDR, 23.4375 MHz, 128 samples, full scale | ≥ 50 dBc | 61.29 dBc (61.29–61.35); the ideal held vector gives 61.38, the DAC's own distortion is 74.0 / 83.4 / 92.3 dBc at tt / ss_cold / ff_hot | ss_cold | extracted core |
+| full-scale current | 3.8–4.2 mA | 4.026–4.050 mA | ss_cold | extracted core |
+| wake-up to 0.5 LSB of mid-scale | ≤ 1 us | 0.166 us (0.161–0.166) | ff_hot | extracted core |
+| AVDD current in power-down, 85 C | ≤ 2 uA | 0.046 uA (0.020–0.046) | ff_hot | extracted core |
+| power, 95.3125 MHz tone | ≤ 32 mW | 20.2 mW | tt | extracted core |
+| whole circuit, worst sampled error (func_tt, func) | ≤ 1 LSB | 0.010 LSB (0.009–0.010) | ff_hot | extracted core |
+| stability of VLO's recharge loop, worst phase margin | ≥ 45° | 53.9° (53.9–56.2) | ss_cold | extracted bias and array |
+| model against transistors, SFDR at 23.4375 MHz (model_agreement) | ≤ 3 dB | 0.130 dB (0.040–0.130) | ss_cold | model and extracted core |
+| stretch: SFDR at 95.3125 MHz | ≥ 45 dBc | 58.41 dBc; own distortion 59.85 dBc at the bench's 50 ps step | tt | extracted core |
+| stretch: SNDR near Nyquist, 2,048 samples at 95.41 MHz | ≥ 47 dB | 47.25 dB (47.25–47.55) with a .noise estimate | tt | model |
 | logic bench: every code and a seeded random sequence, RTL and gate level (logic_bench) | 0 failures | 0 | | Icarus, RTL and Yosys netlist |
 | reset test: unknown outputs after reset, RTL and gate level (logic_reset) | 0 | 0 | | Icarus, RTL and Yosys netlist |
 | routing violations after the kit's OpenROAD flow (flow_drc) | 0 | 0 | | routed ctrl |
-| setup and hold slack, slow and fast Liberty, 5 % derate | ≥ 0 ns | setup 0.080 ns, hold 0.107 ns | slow (setup), fast (hold) | routed ctrl, parasitics extracted |
+| setup and hold slack, slow and fast Liberty, 5 % derate | ≥ 0 ns | setup 0.060 ns, hold 0.107 ns | slow (setup), fast (hold) | routed ctrl, parasitics extracted |
 
 | row (the project's own) | limit | result | worst at | from |
 |---|---|---|---|---|
-| latch setup: code at every driver's latch before it opens | ≥ 0.5 ns | 0.78 ns | ss_cold | extracted cells |
-| latch hold: after it closes | ≥ 0.2 ns | 0.43 ns | ff_hot | extracted cells |
-| latch hold, DVDD 1.32 V with AVDD 3.0 V | ≥ 0.2 ns | 0.33 ns | ff_hot | extracted cells |
-| latch setup, DVDD 1.08 V with AVDD 3.6 V | ≥ 0.5 ns | 0.78 ns | ss_cold | extracted cells |
-| VLO's distance from its final level 1 us after release | ≤ 20 mV | 0.027 mV | ss_cold | extracted cells |
-| the model's full-scale current (model_full_scale) | 3.8–4.2 mA | 4.026–4.050 mA | ss_cold | model |
-| unary line against the mean line (`signoff/csarray.toml`, array alone) | ≤ 0.3 LSB | 0.194 LSB (0.069–0.194) | ss_cold, sample 7 | extracted array |
-| GP and GN cross below AVDD, unary switch pair as load (`signoff/swdrv.toml`) | ≤ 0.15 V | 0.016 V (0.012–0.016) | ff_hot | extracted swdrv |
-| output impedance at 23.4375 MHz (`signoff/cellsw.toml`): cellsw, cellsw8, cellsw4, cellsw2, cellsw1 | ≥ 63, 126, 252, 504, 1,008 kOhm | 969, 1,180, 1,671, 2,076, 2,367 kOhm | ff_hot, ss_cold | extracted switch cells |
-| CKB's fall after CLK's rise at ff, −40 C, AVDD 3.0 V, DVDD 1.32 V (`signoff/clkdrv.toml`) | ≤ 0.600 ns | 0.486 ns | | extracted clkdrv |
-| CKB's rise after CLK's fall at ss, 85 C, AVDD 3.6 V, DVDD 1.08 V (`signoff/clkdrv.toml`) | ≥ 0.834 ns | 0.907 ns | | extracted clkdrv |
+| latch setup: code at every driver's latch before it opens | ≥ 0.5 ns | 0.77 ns | ss_cold | extracted core |
+| latch hold: after it closes | ≥ 0.2 ns | 0.43 ns | ff_hot | extracted core |
+| latch hold, DVDD 1.32 V with AVDD 3.0 V | ≥ 0.2 ns | 0.35 ns | ff_hot | extracted core |
+| latch setup, DVDD 1.08 V with AVDD 3.6 V | ≥ 0.5 ns | 0.78 ns | ss_cold | extracted core |
+| VLO's distance from its final level 1 us after release | ≤ 20 mV | 0.011 mV | ss_cold | extracted core |
+| the model's full-scale current (model_full_scale) | 3.8–4.2 mA | 4.026–4.050 mA | ff_hot | model |
+| full scale of the drawn core alone (`signoff/dac_core.toml`) | 3.8–4.2 mA | 4.026–4.050 mA | ss_cold | extracted core |
+| current into the reference units (`signoff/bias.toml`), 125.5 uA within 2 % | | met at every corner | | extracted bias |
+| the two loads' mismatch (`signoff/rload.toml`), 10 samples | ≤ 1.5 % | met at every corner | | extracted rload |
+| unary line against the mean line (`signoff/csarray.toml`, array alone) | ≤ 0.3 LSB | met at every corner | | extracted array |
+| GP and GN cross below AVDD (`signoff/swdrv.toml`) | ≤ 0.15 V | met at every corner | | extracted swdrv |
+| output impedance at 23.4375 MHz (`signoff/cellsw.toml`) | ≥ 63 … 1,008 kOhm | met at every corner (978 / 1,134 / 1,578 / 1,931 / 2,172 kOhm at tt in the cells' own run) | | extracted switch cells |
+| CKB's delays (`signoff/clkdrv.toml`) | ≤ 0.600 / ≥ 0.834 ns | met | | extracted clkdrv |
 
-Each drawn block's configuration also passes the kit's DRC (no error), LVS against its xschem netlist
-and extraction. clkdrv's two limits are derived in `signoff/clkdrv.toml` from the latch budget, the
-flow's arrival times and the window bench. The five planted faults are caught in the same CI run: the
-cascode gates on VBN (full scale 2.995–3.087 mA on the transistors, and the same through the model's
-full-scale row), the pull-up's power-down switch left out of bias (860–1,508 uA in power-down), one
-unit's drain on its neighbour's line in the array (LVS: S[2] and S[0] shorted), GP and GN crossed at
-the unary switch pair in cellsw (LVS) and an off-by-one threshold in ctrl's decoder (568 failed checks
-in the logic bench).
+Each drawn block's configuration also passes the kit's DRC (no error), LVS against its netlist and
+extraction. The five planted faults are caught in the same CI run: the cascode gates on VBN, now in
+`layout/dac_core.tcl` and `spice/dac_core.spice` together (full scale about 3.0 to 3.1 mA, and through
+the model's full-scale row), the pull-up's power-down switch left out of `layout/bias.tcl` and
+`xschem/bias.sch` together (several hundred uA to 1.5 mA in power-down), one unit's drain on its
+neighbour's line in the array (LVS), GP and GN crossed in cellsw (LVS) and an off-by-one threshold in
+ctrl's decoder (logic bench). The fault figures were read from a `signoff run --only faults` of the
+drawn core before CI: 2.995–3.087 mA and 860–1,508 uA.
 
-The INL and DNL samples are other draws than in the schematic runs, not a better array: the kit's
-mismatch draws follow the device order of the netlist, and the extracted clkdrv, which comes before
-the array, has a device for every finger. The same array gave 0.377 LSB with the earlier draws.
+The INL and DNL samples are other draws than before, not a worse array: the kit's mismatch draws
+follow the device order of the netlist, and the core's flat extraction orders every device anew.
 
-**Glitch impulse.** func prints the area between the output and an ideal step at every major carry
-of its code list. On the extracted cells at tt it is −0.010, −0.007 and −0.006 pV·s at 15→16, 31→32
-and 47→48, and −0.110 pV·s at the mid-scale carry 128→127 (−0.126 pV·s at ss_cold, the worst corner),
-against −0.009 pV·s for the mid-scale carry on the schematic cells. One LSB held for 1 ns is 0.78 pV·s
-here. The func bench runs at a 50 ps maximum step with reltol 1e-3 (its figure is a settled level),
-so these are coarse readings.
+**Glitch impulse.** func prints the area between the output and an ideal step at every major carry.
+At the mid-scale carry 128→127 it is −0.072 pV·s at tt and −0.095 pV·s at ss_cold, the worst corner,
+against −0.110 / −0.126 pV·s before the switch cells' balance plates (doc/design_review.rst). One
+LSB held for 1 ns is 0.78 pV·s. func runs at a 50 ps maximum step, so these are coarse readings.
 
 **Own distortion.** The agreement row reads SFDR at 23.4375 MHz, which the record's quantisation sets,
-so the model bench prints each side's own distortion too: 74.4 / 86.6 / 79.6 dBc on the model against
-73.5 / 83.0 / 87.1 dBc on the transistors at tt / ss_cold / ff_hot, a difference of +0.9 / +3.6 /
-−7.5 dB. At 95.3125 MHz the own distortion is the bench's 50 ps step's as much as the circuit's: on
-the schematic cells it read 69.1 dBc at 50 ps and 78.6 dBc in a 10 ps run of the same deck (doc/
-design_review.rst, item 3). On the extracted cells it reads 58.7 dBc at 50 ps, now the largest spur;
-no 10 ps run of the extracted cells was made.
+so the model bench prints each side's own distortion too: 70.4 / 82.3 / 94.6 dBc on the model against
+74.0 / 83.4 / 92.3 dBc on the transistors at tt / ss_cold / ff_hot. At 95.3125 MHz the own distortion
+(59.9 dBc) is the bench's 50 ps step's as much as the circuit's; no 10 ps run of the core was made.
 
-The routed lines' skew from the flow's own timing report is 0.22 ns at the slow corner (arrivals 1.62
-to 2.10 ns after CLK) and 0.09 ns at the fast one (0.68 to 0.87 ns). Every line arrives inside the
-latches' window at ctrl's pins, 0.567 to 2.181 ns after CLK, which the window bench measures on the
-whole circuit with the drawn blocks extracted (`make window`) and flow/ctrl.sdc holds as 0.57 to 2.18
-ns, so 0.107 ns of hold and 0.080 ns of setup slack are left. The latches remove that skew: the cells
-switch together on CLK's falling edge, within 6.3 ps of each other (`make skew`, extracted cells).
+**Timing.** The routed lines arrive 1.62 to 2.10 ns after CLK at the slow corner and 0.68 to 0.87 ns at
+the fast one (the flow's own report). The latches' window at ctrl's pins on the drawn core is 0.566 to
+2.163 ns (`make window`), which flow/ctrl.sdc holds as 0.57 to 2.16 ns, so 0.107 ns of hold and 0.060
+ns of setup slack are left. The cells switch together on CLK's falling edge: on the drawn core the
+skew bench reads 8.3 / 7.6 / 8.0 ps at tt / ss_cold / ff_hot over T[14], T[5], T[0] and B[3]..B[0],
+both directions, against the 10 ps budget (`make skew`, each cell's instant from the output's charge).
+About 5 ps of it is a line's rise against its fall, in every cell alike.
 
 Only `SIGNOFF PASS` is signed off. `signoff/pending`, which CI prints, lists what is not met or not
-built yet: bias, rload, dac_core and the macro are not drawn (below).
+built yet: the macro is not drawn.
 
 ![func at tt](doc/func_tt.png)
 ![sfdr23 at tt](doc/sfdr23_tt.png)
@@ -185,7 +181,8 @@ built yet: bias, rload, dac_core and the macro are not drawn (below).
 
 The curves come from the CI run's folders by `make plots` (doc/plots.py): the whole circuit's output
 through the func codes with its samples, the 23.4375 MHz spectrum, and the worst mismatch sample's INL
-and DNL at ss_cold, all from the extracted cells (CI run of 96bbb76). SFDR and SNDR against output
+and DNL at ss_cold, all from the extracted cells with the routes estimated (CI run of 96bbb76; not
+redrawn from the drawn core's run). SFDR and SNDR against output
 frequency come from the model at each corner (`make model-sweep`, doc/model_sweep.md, the CI run of
 c7d55a9 with the schematic cells; not run again).
 
@@ -235,66 +232,64 @@ Tools it needs, all found on PATH:
 ## CPU time
 
 Each run is one process on one core (ngspice with one thread). The columns are the minutes from each
-run's start to its end in the CI run of commit c6abdd6 (2026-12-23 04:41–05:12, 8 runs at a time on 8
-cores with nothing else running), close to CPU minutes. Every figure of that run is the same as in the
-run of 96bbb76 (values.csv compared). The whole `.ci/run` took 1,830 s and 182.4 CPU-minutes (`time`,
-user and system). The machine's yardstick, sfdr23 at tt run alone on the schematic cells, took 4.04
-CPU-minutes that day (5.3 on the day of the earlier table, so CPU-minutes from two days differ by up
-to that ratio). Every bench of signoff/monsteer.toml runs on the extracted swdrv, switch cells, clkdrv
-and array.
+run's start to its end in the CI run of commit 3e70a1e (2026-12-23 10:37–11:10, 8 runs at a time on 8
+cores with nothing else running), close to CPU minutes. The whole `.ci/run` took 1,949 s and 187.7
+CPU-minutes (`time`: 11,205 s user and 56 s system). The machine's yardstick, sfdr23 at tt run alone
+(extracted leaves, routes estimated), took 4.79 CPU-minutes that day at 08:16. Every bench on dac_core
+runs on the drawn core's flat extraction.
 
 | bench | circuit | tt | ss_cold | ff_hot | runs in CI | sum |
 |---|---|---|---|---|---|---|
-| func (`make`) | monsteer, 36 clocks from reset | 2.4 (2.4 at AVDD 3.6, DVDD 1.08; 2.7 at AVDD 3.0, DVDD 1.32) | | | 3 | 7.5 |
-| static | dac_core + rload, 256-code staircase | 2.7–3.0 | 2.7–3.0 | 2.7–3.0 | 10 mismatch samples a corner | 86.0 |
-| fullscale | dac_core + rload, two operating points | 0.2 | 0.5 | 0.1 | 1 a corner | 0.8 |
-| func | monsteer, 36 clocks from reset | 2.7 | 2.5 (2.4 at AVDD 3.6, DVDD 1.08) | 2.5 (2.3 at AVDD 3.0, DVDD 1.32) | 5 | 12.4 |
-| sfdr23 | dac_core + rload, 132 samples, 50 ps, reltol 1e-3 | 4.8 | 4.9 | 4.7 | 1 a corner | 14.5 |
-| sfdr95 | monsteer, 135 samples, 50 ps | 12.7 | — | — | 1 (tt) | 12.7 |
-| wakeup | dac_core + rload, 0.24 us + 1.29 us | 7.3 | 7.1 | 8.0 | 1 a corner | 22.4 |
-| pdcurrent | monsteer, 2 us at 85 C, 5 ns step | 0.6 | 0.7 | 0.7 | 1 a corner | 2.0 |
-| vloloop | bias + array, 17 sinks, AC | 0.8 | 1.2 | 1.2 | 1 a corner | 3.1 |
-| model | dac_core staircase, AC and .noise, driver timing, Icarus, the sfdr23 deck again | 6.3 | 6.7 | 6.3 | 1 a corner | 19.3 |
-| modelfs | the dac_core staircase and the model's full scale | 0.5 | 0.7 | 0.5 | 1 a corner | 1.8 |
-| flow | ctrl through OpenROAD-flow-scripts, one core | 0.8 (no corners) | | | 1 | 0.8 |
+| func (`make`) | monsteer, 36 clocks from reset, once at typical | 2.9 | | | 1 | 2.9 |
+| static | dac_core + rload, 256-code staircase | 2.2–2.5 | 2.1–2.4 | 2.5–2.8 | 10 mismatch samples a corner | 72.8 |
+| fullscale | dac_core + rload, two operating points | 0.2 | 1.3 | 0.2 | 1 a corner | 1.6 |
+| func | monsteer, 36 clocks from reset | 2.8 | 2.7 (2.7 at AVDD 3.6, DVDD 1.08) | 2.7 (2.6 at AVDD 3.0, DVDD 1.32) | 5 | 13.4 |
+| sfdr23 | dac_core + rload, 132 samples, 50 ps, reltol 1e-3 | 4.9 | 5.2 | 5.1 | 1 a corner | 15.2 |
+| sfdr95 | monsteer, 135 samples, 50 ps | 13.6 | — | — | 1 (tt) | 13.6 |
+| wakeup | dac_core + rload, 0.24 us + 1.29 us at 200 ps | 6.7 | 7.5 | 7.7 | 1 a corner | 22.0 |
+| pdcurrent | monsteer, 2 us at 85 C, 5 ns step | 0.7 | 0.8 | 0.7 | 1 a corner | 2.2 |
+| vloloop | bias + array, 17 sinks, AC | 0.9 | 1.3 | 1.3 | 1 a corner | 3.5 |
+| model | dac_core staircase, AC and .noise, dac_core toggled against held for the switch timing, Icarus, the sfdr23 deck again | 8.2 | 9.0 | 8.4 | 1 a corner | 25.6 |
+| modelfs | the dac_core staircase and the model's full scale | 0.5 | 1.0 | 0.5 | 1 a corner | 2.0 |
+| flow | ctrl through OpenROAD-flow-scripts, one core | under 1 (no corners) | | | 1 | under 1 |
 | logic | Icarus, ctrl and the model, RTL and gate level | under 0.1 (no corners) | | | 1 | under 0.1 |
-| faults | fullscale, modelfs and pdcurrent at every corner, patched, and the logic bench | | | | 10 | about 4 |
-| csarray.toml | DRC, LVS, extraction, 30 array runs, the LVS fault | | | | 1 | about 1 |
-| swdrv.toml, cellsw.toml, clkdrv.toml | DRC, LVS, extraction, 3 + 15 + 2 short runs, cellsw's LVS fault | under 0.1 a run | | | 3 | about 1 |
+| faults | fullscale, modelfs and pdcurrent at every corner, patched and rebuilt, and the logic bench | | | | 10 | about 5 (94 s on 8 cores) |
+| dac_core.toml | DRC, LVS, extraction, fullscale at three corners | 0.2 | 1.3 | 0.2 | 1 | about 2 |
+| csarray, swdrv, cellsw, clkdrv, bias, rload (.toml) | DRC, LVS, extraction, 30 + 3 + 15 + 2 + 3 + 30 short runs, two LVS faults | under 0.1 a run | | | 6 | about 2 |
 
-The whole CI is 182 CPU-minutes, inside the 200 that a 2-core machine can finish in CI's 120 minutes,
-but over the 160 aimed at. The same tree with two small changes (d9ee886, 05:24–05:58, nothing else
-running, every figure the same) took 2,046 s and 213 CPU-minutes in an hour when the machine was
-slower: its sfdr23 at tt took 5.7 minutes against 4.8 in the run of c6abdd6, and the runs after static
-all took about a quarter longer. sfdr23 at tt run alone on the extracted cells took 5.13 CPU-minutes
-at 06:00. It stands in signoff/pending (ci_cpu). Static, with its 30 runs, is 47 % of
-it. Before the cell row went into the benches, sfdr23 and two static samples were run at tt on the
-extracted swdrv and switch cells against the schematic cells, one process at a time beside other work:
-sfdr23 took 297 against 242 CPU-seconds and static 147 against 120 a sample, ×1.23 both. Scaled by the
-yardsticks, the earlier CI's 158 CPU-minutes were about 120 on this day's machine, so the projection was
-120 × 1.23 plus the README's func run, about 160 CPU-minutes. The CI came out at 182: the drawn clkdrv
-and the level shifter's wider devices came after the projection, and 8 runs at a time take about 15 %
-more than one alone (static 2.45 CPU-minutes a sample alone, 2.7 to 3.0 in CI). Two levers were tried.
-The decks already save only the nodes they read, so saved nodes offered nothing. Dropping the cells'
-coupling capacitances under 0.5 fF moved sfdr23's own distortion from 70.9 to 75.0 dBc and its delay
-by 22 ps, and halved the 1-unit cell's skew (5.2 to 2.7 ps at tt), so it was not taken
-(doc/results.md).
+**Projection before the core went in.** sfdr23 and the first static sample were run at tt by hand on
+the drawn core's flat extraction against the leaves' extractions with the routes estimated (the same
+decks, one ngspice a run, 08:16–08:48 beside other work): sfdr23 took 291.8 against 245.7
+CPU-seconds (×1.19; ×1.10 with bias still a schematic) and the static sample 136.2 against 133.8
+(×1.02). Both took the same number of time points within 2 %, so the rise is the cost of each point:
+the core's coupling capacitance and bias's drawn devices (1,107 devices against 1,082). Applied to the
+CI run of c6abdd6 (182.4 CPU-minutes, of which static 86 and the other benches on dac_core 93), with
+about 5 more for the model's timing on the whole core and the three new configurations, that
+projected about 207 CPU-minutes, over the 200. Two changes came with it: `make` runs func once at
+typical (the crossing rows' points are CI's), about 5 CPU-minutes fewer, and the wakeup bench's
+maximum step went from 100 to 200 ps (t_wake the same to 1 ns at tt; 7 % of its runs). The CI then
+took 187.7 CPU-minutes on a faster hour of the machine than c6abdd6's (its static samples 2.1–2.8
+minutes against 2.7–3.0). It is inside the 200 held for a 2-core machine and over the 150 aimed at,
+so ci_cpu stays in signoff/pending. A 100 ps step in func (9 % of its runs) was tried and not taken:
+it moved the latch hold margin by 17 ps.
 
-Outside CI: drv 1–2 minutes, vlo about 10, skew about 3, vlostep under 1, window about 3 a crossing,
-`make model-sweep` about 19 for the model bench and 7 for the sweep.
+Outside CI: drv 1–2 minutes, vlo about 10, skew about 3.5 a corner (two 71 ns runs of dac_core),
+vlostep under 1, window about 3 a crossing, `make model-sweep` about 19 for the model bench and 7 for
+the sweep.
 
 ## Where things are
 
 - `xschem/` leaf cells (.sch, .sym); `spice/` the hand-written levels above them;
   `layout/` the drawn blocks' Magic scripts (csarray, swdrv, cellsw for the five switch cells,
-  clkdrv), the pictures' scripts and the array's source-line network;
+  clkdrv, bias, rload, and dac_core, which places them), the pictures' scripts and the array's
+  source-line network;
   `rtl/` the logic; `scripts/` its synthesis and SPICE writer; `flow/` its OpenROAD flow.
 - `model/` the real-number model (SystemVerilog); `benches/model.tcl` its bench.
 - `benches/` ngspice decks, one per row's bench, the logic's and the model's testbenches and run
   scripts, and `make_stimuli.py`, which writes `benches/stim/`.
 - `measure/` INL/DNL, SFDR/SNDR, sampled function and glitch impulse, wake-up, latch timing and window, and the model's
   parameters (Python, numpy), tested by `tests/`.
-- `signoff/` the configurations (monsteer.toml; csarray, swdrv, cellsw and clkdrv, one for each drawn
-  block; crossings/ for `make crossings`), the
+- `signoff/` the configurations (monsteer.toml; csarray, swdrv, cellsw, clkdrv, bias, rload and
+  dac_core, one for each drawn block; crossings/ for `make crossings`), the
   locked limits and the pending list; `tests/faults/` the planted faults.
 - `doc/` the datasheet, the design review, the design failures met, and the last runs' figures.

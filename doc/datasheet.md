@@ -58,8 +58,10 @@ The three corners that every figure below was run at are tt (3.3 V, 1.2 V, 27 °
 
 "extracted cells" means swdrv, the five switch cells, clkdrv and the unit array simulated from their
 drawn layouts, extracted with capacitance only, with bias and rload as schematics and the routes
-between the blocks as wire estimates; "model" means the real-number model with parameters from block
-runs at the same corner. Mismatch rows take the worst of 10 fixed-seed samples a corner.
+between the blocks as wire estimates (CI run of 96bbb76); "model" means the real-number model with
+parameters from block runs at the same corner. The drawn core (every block drawn, routes included)
+gave the figures of the README's results and doc/results.md, "What the routes moved" (CI run of
+3e70a1e); the table below was not redrawn from that run. Mismatch rows take the worst of 10 fixed-seed samples a corner.
 
 | parameter | condition | limit | tt | ss_cold | ff_hot | from |
 |---|---|---|---|---|---|---|

@@ -1,12 +1,39 @@
 # Figures of the last runs
 
-The drawn blocks (the unit array csarray, the driver swdrv, the five switch cells and the clock driver
-clkdrv) are simulated from their layouts, extracted by Magic with capacitance only; bias, rload and the
-hand-written levels above the leaves are schematics, and the routes between the blocks carry estimated
-wire loads ("extracted cells"). Sections that say "schematic + array" ran with the schematic cells and
-only the array extracted, before the cell row was drawn. Figures marked "model" come from the
-real-number model (model/monsteer.sv) with its parameters from block runs at the same corner. Each
-table names the command that printed it.
+Every drawn block (the unit array csarray, the driver swdrv, the five switch cells, the clock driver
+clkdrv, bias and rload) is simulated from its layout, extracted by Magic with capacitance only, and
+every bench on dac_core simulates the drawn core's flat extraction, routes included ("extracted core").
+The CI table below is still the run of 96bbb76, on the leaves' extractions with the routes estimated
+("extracted cells"); the drawn core's CI figures are in the next section and in the README. Figures
+marked "model" come from the real-number model with its parameters from block runs at the same
+corner. Each table names the command that printed it.
+
+## What the routes moved (drawn core, CI run of 3e70a1e)
+
+"Before" is the leaves extracted with the routes estimated (CI runs of 96bbb76 and c6abdd6, same
+figures, or the run named); "after" is the drawn core (`bash .ci/run` on a clean clone of 3e70a1e,
+2026-12-23 10:37–11:10, every configuration SIGNOFF PASS, unless the row names another run).
+
+| figure | before | after | run of the after figure |
+|---|---|---|---|
+| skew, spread of the watched cells' instants, both directions (ps), tt / ss_cold / ff_hot | 20.7 at tt (leaves extracted, hand run) | 21.0 / 22.3 / 19.5 with the first switch cells; 8.3 / 7.6 / 8.0 with the balance plates | `signoff sim ... skew --corner X`, 2026-12-23 |
+| latches' window at ctrl's pins (ns) | 0.567–2.181 | 0.566–2.163 | `make window`, 2026-12-23 |
+| flow's setup / hold slack (ns) | 0.080 / 0.107 | 0.060 / 0.107 (ctrl.sdc at 2.16 ns) | CI |
+| sfdr23 (dBc), tt / ss_cold / ff_hot | 61.38 / 61.40 / 61.46 | 61.35 / 61.29 / 61.35 | CI |
+| sfdr23's own distortion (dBc) | 73.5 / 83.0 / 87.1 | 74.0 / 83.4 / 92.3 | CI |
+| INL / DNL, worst of 10 samples (LSB) | 0.251 / 0.177 | 0.323 / 0.210 (other draws, see README) | CI |
+| wake-up (us) | 0.141–0.146 | 0.161–0.166 | CI |
+| VLO's phase margin, worst (deg) | 60.7 (bias a schematic) | 53.9 (bias drawn; vloloop places bias and the array alone) | CI |
+| full scale (mA) | 4.026–4.050 | 4.026–4.050 | CI |
+| func's worst error (LSB) | 0.016 | 0.010 | CI |
+| glitch impulse at 128→127, tt / worst (pV·s) | −0.110 / −0.126 | −0.072 / −0.095 (ss_cold) | CI |
+| latch setup / hold / crossed hold (ns) | 0.78 / 0.43 / 0.33 | 0.77 / 0.43 / 0.35 | CI |
+| model_agreement (dB), worst | 0.059 | 0.130 | CI |
+| own distortion, model / transistors (dBc), tt | 74.4 / 73.5 | 70.4 / 74.0 | CI |
+| sndr_model (dB, stretch) | 47.43 | 47.25 | CI |
+| sfdr95 (dBc, stretch), own distortion | 58.69, 58.7 | 58.41, 59.9 | CI |
+| power (mW) | 20.17 | 20.18 | CI |
+| CI CPU-minutes | 182.4 (c6abdd6) | 187.7 | CI |
 
 ## The specification's rows (CI)
 
