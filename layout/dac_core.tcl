@@ -244,6 +244,13 @@ foreach name {iop ion} port {IOP ION} {
 }
 
 
+# a via from x1 to x2 over the middle of a wire from y1 to y2, at most 1 um tall
+proc via_band {layer x1 x2 y1 y2} {
+    set h [expr {min(0.5, ($y2 - $y1) / 2.0 - 0.1)}]
+    set y [expr {($y1 + $y2) / 2.0}]
+    rect $layer $x1 [expr {$y - $h}] $x2 [expr {$y + $h}]
+}
+
 # Metal3 that crosses the straps: the free part of a port's height at a strap is where its pad can go
 set crossing {}
 proc crossing {net x1 x2 y1 y2} {
@@ -299,9 +306,7 @@ foreach net {AVSS AVDD DVDD DVSS} {
 proc strap_via {net y1 y2} {
     global strap
     lassign $strap($net) x1 x2
-    set h [expr {min(0.5, ($y2 - $y1) / 2.0 - 0.1)}]
-    set y [expr {($y1 + $y2) / 2.0}]
-    rect via3 [expr {$x1 + 0.2}] [expr {$y - $h}] [expr {$x2 - 0.2}] [expr {$y + $h}]
+    via_band via3 [expr {$x1 + 0.2}] [expr {$x2 - 0.2}] $y1 $y2
 }
 set supply_rails {avss_sw AVSS avss_drv AVSS avdd AVDD dvdd DVDD dvss DVSS}
 foreach {y1 y2 y3} [list 0 2.0 7.0 $bar_y1 $array_top [expr {$array_top - 7.0}]] {
@@ -374,25 +379,19 @@ proc enter_bias {net} {
     lassign [pin_y $net] y1 y2
     lassign [free_span $net $xa $xb $y1 $y2] p1 p2
     set m [expr {($xa + $xb) / 2.0}]
-    set c [expr {min(0.5, ($p2 - $p1) / 2.0 - 0.1)}]
-    set y [expr {($p1 + $p2) / 2.0}]
     rect metal3 $xa $p1 $xb $p2
-    rect via3 [expr {$xa + 0.1}] [expr {$y - $c}] [expr {$m - 0.1}] [expr {$y + $c}]
-    rect via2 [expr {$m + 0.1}] [expr {$y - $c}] [expr {$xb - 0.1}] [expr {$y + $c}]
+    via_band via3 [expr {$xa + 0.1}] [expr {$m - 0.1}] $p1 $p2
+    via_band via2 [expr {$m + 0.1}] [expr {$xb - 0.1}] $p1 $p2
     rect metal2 $m $y1 [expr {$bias_x - 0.1}] $y2
-    set c [expr {min(0.5, ($y2 - $y1) / 2.0 - 0.1)}]
-    set y [expr {($y1 + $y2) / 2.0}]
     rect metal3 [expr {$bias_x - 0.7}] $y1 [expr {$bias_x + 0.3}] $y2
-    rect via2 [expr {$bias_x - 0.6}] [expr {$y - $c}] [expr {$bias_x - 0.2}] [expr {$y + $c}]
+    via_band via2 [expr {$bias_x - 0.6}] [expr {$bias_x - 0.2}] $y1 $y2
 }
 
 # a Metal3 arrival at y1..y2 ending on the jog of net, which then spans it and the port
 proc arrive {net y1 y2} {
     global strap reach
     lassign $strap($net) xa xb
-    set c [expr {min(0.5, ($y2 - $y1) / 2.0 - 0.1)}]
-    set y [expr {($y1 + $y2) / 2.0}]
-    rect via3 [expr {$xa + 0.1}] [expr {$y - $c}] [expr {$xb - 0.1}] [expr {$y + $c}]
+    via_band via3 [expr {$xa + 0.1}] [expr {$xb - 0.1}] $y1 $y2
     lappend reach($net) $y1 $y2
 }
 
@@ -403,7 +402,7 @@ proc jog {net} {
     rect metal4 $xa [tcl::mathfunc::min {*}$ys] $xb [tcl::mathfunc::max {*}$ys]
 }
 
-foreach net {AVSS AVDD DVDD DVSS PD IREF VLO VCAS VBN REF} { set reach($net) {} }
+foreach net {VLO VCAS VBN REF} { set reach($net) {} }
 
 # VLO and VCAS along the row, from its right end
 proc from_row {name net} {
