@@ -5,7 +5,7 @@ FLOW_HOME ?= /opt/orfs/flow
 export FLOW_HOME
 export PDK := ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-LEAVES := bias clkdrv swdrv cellsw cellsw8 cellsw4 cellsw2 cellsw1 csarray rload
+LEAVES := bias clkdrv swdrv cellsw cellsw8 cellsw4 cellsw2 cellsw1 csarray rload digisub_pair
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(LEAVES))) build/netlist/ctrl.spice
 STIMULI := benches/stim/func.inc benches/stim/func_codes.txt benches/stim/sfdr23.inc benches/stim/sfdr95.inc benches/stim/static.inc benches/stim/static_codes.txt benches/stim/model_cells.inc
 PYTHON ?= python3
@@ -42,7 +42,7 @@ include rtl/ctrl.mk
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CELLSW_CELLS := cellsw cellsw8 cellsw4 cellsw2 cellsw1
 CORE_LEAVES := build/layout/csarray.mag build/layout/swdrv.mag build/layout/clkdrv.mag build/layout/bias.mag $(CELLSW_CELLS:%=build/layout/%.mag)
-LAYOUTS := $(CORE_LEAVES) build/layout/rload.mag build/layout/dac_core.mag
+LAYOUTS := $(CORE_LEAVES) build/layout/rload.mag build/layout/dac_core.mag build/layout/digisub_pair.mag
 layout: $(LAYOUTS)
 
 # $(1): the script's name; $(2): the cells it writes
@@ -65,6 +65,8 @@ build/layout/bias.mag: layout/bias.tcl
 	$(call draw,bias,bias)
 $(CELLSW_CELLS:%=build/layout/%.mag) &: layout/cellsw.tcl
 	$(call draw,cellsw,$(CELLSW_CELLS))
+build/layout/digisub_pair.mag: layout/digisub_pair.tcl
+	$(call draw,digisub_pair,digisub_pair)
 # the core places the leaves' cells as they are drawn
 build/layout/dac_core.mag: layout/dac_core.tcl $(CORE_LEAVES)
 	$(call draw,dac_core,dac_core)
