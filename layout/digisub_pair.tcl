@@ -126,8 +126,11 @@ rect metal1 [expr {$x_mp + 2.04}] [expr {$y_ntap - 0.2}] [expr {$x_mp + 2.34}] [
 rect metal2 [expr {$x_mp + 2.09}] [expr {$y_device - 0.7}] [expr {$x_mp + 2.29}] [expr {$y_device + 0.125}]
 
 # DIGITALID
-# digisub over the row takes the cells' p-taps and NMOS bodies out of the common substrate, so they
-# extract onto DVSS instead of AVSS.
+# digisub takes the row's p-taps and NMOS bodies out of the common substrate, so they extract on
+# DVSS, not AVSS. It must reach past every cell's VSS tap, whose diffusion runs 0.18 um below the
+# row, and must cover no analog NMOS or AVSS tap; the NWell may stay outside. Magic writes it as
+# GDS 16/0 (DigiBnd to the kit's KLayout decks), while the kit's KLayout LVS splits the substrate at
+# DigiSub (60/0), which Magic does not write.
 rect digisub -0.3 -0.3 [expr {$row_end + 0.3}] [expr {$row_height + 0.45}]
 
 # PORTS
@@ -142,7 +145,6 @@ port_label IN metal2 0 1.485 0.4 1.885
 port_label AVSS metal2 [expr {$x_tap - 0.15}] [expr {$y_device + 0.5}] [expr {$x_tap + 0.15}] [expr {$y_device + 0.9}]
 port_label AVDD metal1 [expr {$x_mp + 1.95}] [expr {$y_ntap - 0.2}] [expr {$x_mp + 2.35}] [expr {$y_ntap + 0.2}]
 port_label OUT metal2 [expr {$x_mn - 0.515}] $y_out [expr {$x_mn - 0.115}] [expr {$y_out + 0.25}]
-save digisub_pair
 
 # SAVE
 # Read-only cells cannot be renamed, so the standard cells keep the kit's names and are saved in a

@@ -418,3 +418,40 @@ clock spine is balanced), B[3] +3.8, B[2] +4.4, B[1] +7.7 and B[0] +15.6 ps afte
 cell 5.1 ps later with its line rising than falling. It is the leaves' own coupling (the same deck on
 the leaves' extractions with estimated routes gave 20.7 ps), not the routes. **Fix:** the switch
 cells' balance plates (cellsw, above); the skew bench on the drawn core then gives 8.3 ps at tt.
+
+## digisub_pair
+
+**The standard cells' VSS and AVSS extracted as one net (layout).** Drawn without DIGITALID, the
+pair failed LVS with "the ports DVSS and AVSS are shorted (that net is the substrate's)": Magic
+extracted a single substrate node for the cells' VSS taps and MN's AVSS tap, and MN's source and
+body, MP's gate and every standard-cell NMOS body landed on it. **Fix:** digisub (GDS 16/0) is
+painted over the row, so the extraction keeps that region out of the common substrate and the
+cells' taps and bodies form a DVSS net of their own. The patch tests/faults/digisub_pair_no_digisub.patch
+plants this slip again, and LVS must refuse it.
+
+**DIGITALID on the row's boundary was not enough (layout).** With digisub drawn exactly on the row's
+boundary (0, 0 to 6.72, 3.78 um), the short came back. The VSS rail's tap diffusion runs 0.15 um
+(Activ) and 0.18 um (pSD) below the row, and the part outside digisub joined the substrate; the same
+happened with digisub cut at the rail's centre line, or stopped short of the last fill cell, because
+the rail's taps abut into one diffusion. **Fix:** digisub reaches 0.3 um past the row on every side.
+It need not cover the NWell (digisub up to half the row's height still matched). It may end at MN's
+active edge, but over MN it moves MN's body onto DVSS, and over MN's tap it shorts AVSS to DVSS.
+
+**Generators draw at the origin (layout).** The first script painted MN and MP into the top cell
+with the box on their places; both came out at (0, 0), because the kit's MOS generator resets the
+box before it draws. **Fix:** each device is drawn in a cell of its own, placed with getcell and
+merged into the top cell with `flatten -doinplace` (getcell leaves the new instance selected), so the
+standard cells stay the only subcells.
+
+**Read-only cells cannot be renamed or saved under a path (layout).** `cellname rename` on a cell read
+after `gds readonly true` is refused, and `save digisub_pair_cells/sg13g2_inv_1` renamed the cell to
+that path, after which Magic's GDS output stopped with "Structure name not found at GDS file
+position". **Fix:** the cells keep the kit's names and are saved from inside build/layout/digisub_pair_cells,
+which the configuration lists in mag_path, so no other script's cells of the same name are touched.
+
+**Via cuts of 0.19 um (layout).** Via1 and Via2 painted as 0.19 um squares gave no cut in the GDS,
+and LVS found IN, INB, GATE and MP's gate open. **Fix:** 0.2 um squares, as in the other scripts.
+
+**Metal2 area and notch (layout).** The kit's DRC found MP's source stripe (0.2 by 0.44 um) under the
+0.144 um² minimum area, and a 0.2 um notch where GATE's riser was narrower than its via pad. **Fix:**
+the stripe is lengthened on Metal2, and the riser is the pad's width.
