@@ -11,7 +11,7 @@ STIMULI := benches/stim/func.inc benches/stim/func_codes.txt benches/stim/sfdr23
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup netlists stimuli layout layout-png cellrow-png core-png rnet test pytest signoff flow blocks skew sfdr95-corners step-check vlostep window input-timing crossings plots model-sweep clean
+.PHONY: all setup netlists stimuli layout macro layout-png cellrow-png core-png rnet test pytest signoff flow blocks skew sfdr95-corners step-check vlostep window input-timing crossings plots model-sweep clean
 # func once at typical: the supplies are set, so the crossing rows' own points are left to CI
 all: setup netlists stimuli layout
 	signoff sim signoff/monsteer.toml func --corner tt --at vdd=3.3 --at dvdd=1.2
@@ -42,7 +42,7 @@ include rtl/ctrl.mk
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CELLSW_CELLS := cellsw cellsw8 cellsw4 cellsw2 cellsw1
 CORE_LEAVES := build/layout/csarray.mag build/layout/swdrv.mag build/layout/clkdrv.mag build/layout/bias.mag $(CELLSW_CELLS:%=build/layout/%.mag)
-LAYOUTS := $(CORE_LEAVES) build/layout/rload.mag build/layout/dac_core.mag build/layout/digisub_pair.mag
+LAYOUTS := $(CORE_LEAVES) build/layout/rload.mag build/layout/dac_core.mag build/layout/digisub_pair.mag build/layout/monsteer.mag
 layout: $(LAYOUTS)
 
 # $(1): the script's name; $(2): the cells it writes
@@ -70,6 +70,25 @@ build/layout/digisub_pair.mag: layout/digisub_pair.tcl
 # the core places the leaves' cells as they are drawn
 build/layout/dac_core.mag: layout/dac_core.tcl $(CORE_LEAVES)
 	$(call draw,dac_core,dac_core)
+
+# THE MACRO
+# ctrl's routed block from the flow, dac_core and rload, placed and joined by layout/monsteer.tcl.
+# `make macro` writes the macro's GDS and LEF (build/macro), neither of them committed.
+CTRL_GDS := build/flow/orfs/results/ihp-sg13g2/ctrl/base/6_final.gds
+$(CTRL_GDS): build/ctrl/ctrl.json $(wildcard flow/*.tcl) flow/config.mk flow/ctrl.sdc
+	SIGNOFF_DIR=build/flow tclsh flow/flow.tcl
+
+build/layout/monsteer.mag: layout/monsteer.tcl build/layout/dac_core.mag build/layout/rload.mag $(CTRL_GDS)
+	@rm -f $@
+	cd build/layout && CTRL_GDS=$(abspath $(CTRL_GDS)) magic -dnull -noconsole -rcfile $(MAGICRC) \
+	  ../../layout/monsteer.tcl < /dev/null > monsteer.magic.log 2>&1
+	@test -s $@ || { cat build/layout/monsteer.magic.log; echo "layout/monsteer.tcl wrote no monsteer.mag"; exit 1; }
+
+macro: build/layout/monsteer.mag layout/macro_views.tcl
+	@mkdir -p build/macro
+	@rm -f build/macro/monsteer.gds build/macro/monsteer.lef
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/macro_views.tcl < /dev/null > ../macro/views.log 2>&1
+	@test -s build/macro/monsteer.gds && test -s build/macro/monsteer.lef || { cat build/macro/views.log; exit 1; }
 
 # the array with its AVSS source-line network, and without it, from Magic's extraction
 rnet: build/layout/csarray.mag layout/csarray_rnet.py
@@ -116,7 +135,7 @@ test: setup
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists stimuli layout
+signoff: netlists stimuli layout macro
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
 # the logic through OpenROAD-flow-scripts, alone; its run folder is build/flow

@@ -1,7 +1,5 @@
-* window: the drivers' latch window at ctrl's pins, the whole macro at 200 MS/s through the func codes
-.include ../spice/dac_core.spice
-.include ../build/netlist/rload.spice
-.include ../build/netlist/ctrl.spice
+* window: the drivers' latch window at ctrl's pins, the drawn macro at 200 MS/s through the func codes
+.include ../spice/monsteer.spice
 .include stim/func.inc
 .include common_supplies.inc
 .param dvdd=1.2
@@ -30,33 +28,9 @@ RD1 d1s d1 1.5k
 RD0 d0s d0 1.5k
 
 * MACRO
-* monsteer.spice's instances at the top level, so that T/B can be probed at ctrl's pins
-Xctrl ldvdd dvss clk rst_n d7 d6 d5 d4 d3 d2 d1 d0
-+ t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0 b3 b2 b1 b0 ctrl
-Xcore avdd 0 ldvdd dvss clk pd iref t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0 b3 b2 b1 b0 outp outn dac_core
-Xload avdd outp outn rload
-Xwt14 t14 dvss cparasitic c=15f
-Xwt13 t13 dvss cparasitic c=15f
-Xwt12 t12 dvss cparasitic c=15f
-Xwt11 t11 dvss cparasitic c=15f
-Xwt10 t10 dvss cparasitic c=15f
-Xwt9 t9 dvss cparasitic c=15f
-Xwt8 t8 dvss cparasitic c=15f
-Xwt7 t7 dvss cparasitic c=15f
-Xwt6 t6 dvss cparasitic c=15f
-Xwt5 t5 dvss cparasitic c=15f
-Xwt4 t4 dvss cparasitic c=15f
-Xwt3 t3 dvss cparasitic c=15f
-Xwt2 t2 dvss cparasitic c=15f
-Xwt1 t1 dvss cparasitic c=15f
-Xwt0 t0 dvss cparasitic c=15f
-Xwb3 b3 dvss cparasitic c=15f
-Xwb2 b2 dvss cparasitic c=15f
-Xwb1 b1 dvss cparasitic c=15f
-Xwb0 b0 dvss cparasitic c=15f
-Xwclk clk dvss cparasitic c=30f
-Xwoutp outp 0 cparasitic c=100f
-Xwoutn outn 0 cparasitic c=100f
+* the drawn macro; the code lines are probed on their nets between ctrl's pins and dac_core, which the
+* extraction keeps by the schematic's names (T[14] .. B[0])
+Xdut avdd 0 ldvdd dvss clk rst_n pd d7 d6 d5 d4 d3 d2 d1 d0 iref outp outn monsteer
 
 * TRANSIENT
 * func's settings, so that the window is the one func's latch margins see
@@ -66,10 +40,30 @@ Xwoutn outn 0 cparasitic c=100f
 .control
 set wr_singlescale
 set wr_vecnames
-save v(clk) v(avdd) v(xcore.ckb) v(t14) v(t13) v(t12) v(t11) v(t10) v(t9) v(t8) v(t7) v(t6) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0) v(b3) v(b2) v(b1) v(b0) v(xcore.xd14.ls) v(xcore.xd13.ls) v(xcore.xd12.ls) v(xcore.xd11.ls) v(xcore.xd10.ls) v(xcore.xd9.ls) v(xcore.xd8.ls) v(xcore.xd7.ls) v(xcore.xd6.ls) v(xcore.xd5.ls) v(xcore.xd4.ls) v(xcore.xd3.ls) v(xcore.xd2.ls) v(xcore.xd1.ls) v(xcore.xd0.ls) v(xcore.xdb3.ls) v(xcore.xdb2.ls) v(xcore.xdb1.ls) v(xcore.xdb0.ls)
+save v(clk) v(avdd) v(xdut.xcore.ckb) "xdut.t[14]" "xdut.t[13]" "xdut.t[12]" "xdut.t[11]" "xdut.t[10]" "xdut.t[9]" "xdut.t[8]" "xdut.t[7]" "xdut.t[6]" "xdut.t[5]" "xdut.t[4]" "xdut.t[3]" "xdut.t[2]" "xdut.t[1]" "xdut.t[0]" "xdut.b[3]" "xdut.b[2]" "xdut.b[1]" "xdut.b[0]" v(xdut.xcore.xd14_ls) v(xdut.xcore.xd13_ls) v(xdut.xcore.xd12_ls) v(xdut.xcore.xd11_ls) v(xdut.xcore.xd10_ls) v(xdut.xcore.xd9_ls) v(xdut.xcore.xd8_ls) v(xdut.xcore.xd7_ls) v(xdut.xcore.xd6_ls) v(xdut.xcore.xd5_ls) v(xdut.xcore.xd4_ls) v(xdut.xcore.xd3_ls) v(xdut.xcore.xd2_ls) v(xdut.xcore.xd1_ls) v(xdut.xcore.xd0_ls) v(xdut.xcore.xdb3_ls) v(xdut.xcore.xdb2_ls) v(xdut.xcore.xdb1_ls) v(xdut.xcore.xdb0_ls)
 run
+* the lines by name, since a bracket in a node name reads as an index unless quoted
+let line0 = v("xdut.t[14]")
+let line1 = v("xdut.t[13]")
+let line2 = v("xdut.t[12]")
+let line3 = v("xdut.t[11]")
+let line4 = v("xdut.t[10]")
+let line5 = v("xdut.t[9]")
+let line6 = v("xdut.t[8]")
+let line7 = v("xdut.t[7]")
+let line8 = v("xdut.t[6]")
+let line9 = v("xdut.t[5]")
+let line10 = v("xdut.t[4]")
+let line11 = v("xdut.t[3]")
+let line12 = v("xdut.t[2]")
+let line13 = v("xdut.t[1]")
+let line14 = v("xdut.t[0]")
+let line15 = v("xdut.b[3]")
+let line16 = v("xdut.b[2]")
+let line17 = v("xdut.b[1]")
+let line18 = v("xdut.b[0]")
 * CK's sense is AVDD - CKB, as in func
-wrdata window.txt v(clk) v(avdd)-v(xcore.ckb) v(t14) v(t13) v(t12) v(t11) v(t10) v(t9) v(t8) v(t7) v(t6) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0) v(b3) v(b2) v(b1) v(b0) v(xcore.xd14.ls) v(xcore.xd13.ls) v(xcore.xd12.ls) v(xcore.xd11.ls) v(xcore.xd10.ls) v(xcore.xd9.ls) v(xcore.xd8.ls) v(xcore.xd7.ls) v(xcore.xd6.ls) v(xcore.xd5.ls) v(xcore.xd4.ls) v(xcore.xd3.ls) v(xcore.xd2.ls) v(xcore.xd1.ls) v(xcore.xd0.ls) v(xcore.xdb3.ls) v(xcore.xdb2.ls) v(xcore.xdb1.ls) v(xcore.xdb0.ls)
+wrdata window.txt v(clk) v(avdd)-v(xdut.xcore.ckb) line0 line1 line2 line3 line4 line5 line6 line7 line8 line9 line10 line11 line12 line13 line14 line15 line16 line17 line18 v(xdut.xcore.xd14_ls) v(xdut.xcore.xd13_ls) v(xdut.xcore.xd12_ls) v(xdut.xcore.xd11_ls) v(xdut.xcore.xd10_ls) v(xdut.xcore.xd9_ls) v(xdut.xcore.xd8_ls) v(xdut.xcore.xd7_ls) v(xdut.xcore.xd6_ls) v(xdut.xcore.xd5_ls) v(xdut.xcore.xd4_ls) v(xdut.xcore.xd3_ls) v(xdut.xcore.xd2_ls) v(xdut.xcore.xd1_ls) v(xdut.xcore.xd0_ls) v(xdut.xcore.xdb3_ls) v(xdut.xcore.xdb2_ls) v(xdut.xcore.xdb1_ls) v(xdut.xcore.xdb0_ls)
 
 .endc
 .end

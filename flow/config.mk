@@ -16,9 +16,13 @@ export PRE_FLOORPLAN_TCL = $(FLOW_DIR)/keep.tcl
 export DONT_BUFFER_PORTS = 1
 
 # FLOORPLAN
-export CORE_UTILIZATION = 30
-export CORE_ASPECT_RATIO = 1
+# As wide as the drivers' 19 columns, so the code lines leave ctrl above their own inputs
+# (flow/pins.tcl); five rows inside the power ring's margin of the platform's grid.
+export DIE_AREA = 0 0 225.6 56.7
+export CORE_AREA = 17.76 18.9 207.84 37.8
 export PLACE_DENSITY = 0.5
+export IO_CONSTRAINTS = $(FLOW_DIR)/pins.tcl
+export PDN_TCL = $(FLOW_DIR)/pdn.tcl
 export MAKE_TRACKS = $(FLOW_DIR)/tracks.tcl
 export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 

@@ -159,7 +159,7 @@ module ctrl_launch (
   logic m1, m2;
   (* keep *) sg13g2_dlygate4sd3_1 u_dly1 (.A(a),  .X(m1));
   (* keep *) sg13g2_dlygate4sd1_1 u_dly2 (.A(m1), .X(m2));
-  (* keep *) sg13g2_buf_1         u_buf  (.A(m2), .X(y));
+  (* keep *) sg13g2_buf_4         u_buf  (.A(m2), .X(y));
 endmodule
 
 // OUTPUT ROW BUFFER

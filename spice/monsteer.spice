@@ -12,29 +12,4 @@ Xcore AVDD AVSS DVDD DVSS CLK PD IREF
 + B[3] B[2] B[1] B[0] OUTP OUTN dac_core
 Xload AVDD OUTP OUTN rload
 
-* WIRE LOADS
-* estimated for the 19 code lines from the logic to the drivers (about 150 um each), the clock into
-* the core and the output nets to the pins
-XwT14 T[14] DVSS cparasitic c=15f
-XwT13 T[13] DVSS cparasitic c=15f
-XwT12 T[12] DVSS cparasitic c=15f
-XwT11 T[11] DVSS cparasitic c=15f
-XwT10 T[10] DVSS cparasitic c=15f
-XwT9 T[9] DVSS cparasitic c=15f
-XwT8 T[8] DVSS cparasitic c=15f
-XwT7 T[7] DVSS cparasitic c=15f
-XwT6 T[6] DVSS cparasitic c=15f
-XwT5 T[5] DVSS cparasitic c=15f
-XwT4 T[4] DVSS cparasitic c=15f
-XwT3 T[3] DVSS cparasitic c=15f
-XwT2 T[2] DVSS cparasitic c=15f
-XwT1 T[1] DVSS cparasitic c=15f
-XwT0 T[0] DVSS cparasitic c=15f
-XwB3 B[3] DVSS cparasitic c=15f
-XwB2 B[2] DVSS cparasitic c=15f
-XwB1 B[1] DVSS cparasitic c=15f
-XwB0 B[0] DVSS cparasitic c=15f
-XwCLK CLK DVSS cparasitic c=30f
-XwOUTP OUTP AVSS cparasitic c=100f
-XwOUTN OUTN AVSS cparasitic c=100f
 .ends monsteer

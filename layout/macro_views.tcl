@@ -1,0 +1,4 @@
+load monsteer
+gds write ../macro/monsteer.gds
+lef write ../macro/monsteer.lef -hide
+quit -noprompt
