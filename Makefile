@@ -11,10 +11,9 @@ STIMULI := benches/stim/func.inc benches/stim/func_codes.txt benches/stim/sfdr23
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup netlists stimuli layout macro layout-png cellrow-png core-png rnet test pytest signoff flow blocks skew sfdr95-corners step-check vlostep window input-timing crossings plots model-sweep clean
-# func once at typical: the supplies are set, so the crossing rows' own points are left to CI
-all: setup netlists stimuli layout
-	signoff sim signoff/monsteer.toml func --corner tt --at vdd=3.3 --at dvdd=1.2
+.PHONY: all setup netlists stimuli layout macro macro-png layout-png cellrow-png core-png rnet test pytest signoff flow blocks skew sfdr95-corners step-check vlostep window input-timing crossings plots model-sweep clean
+# the macro's views: every drawn block, the routed logic, and the macro's GDS and LEF
+all: setup netlists stimuli layout macro
 
 netlists: $(NETLISTS)
 stimuli: $(STIMULI)
@@ -119,6 +118,11 @@ core-png: build/layout/dac_core.mag
 	@test -s build/layout/dac_core.gds || { cat build/layout/dac_core.gds.log; exit 1; }
 	$(PYTHON_EXE) layout/layout_png.py build/layout/dac_core.gds doc/dac_core.png "unit array=csarray" \
 		"cell row=swdrv,cellsw,cellsw8,cellsw4,cellsw2,cellsw1" "clkdrv=clkdrv" "bias=bias"
+
+# the drawn macro with its blocks named (doc/monsteer.png), from the GDS of `make macro`
+macro-png: macro
+	$(PYTHON_EXE) layout/layout_png.py build/macro/monsteer.gds doc/monsteer.png "dac_core=dac_core" \
+		"ctrl (routed)=ctrl" "rload=rload"
 
 $(STIMULI) &: benches/make_stimuli.py measure/stimulus.py measure/model.py
 	$(PYTHON) benches/make_stimuli.py

@@ -3,8 +3,8 @@
 .include common_supplies.inc
 .param dvdd=1.2
 
-* ten clocks, then CLK stays low, and PD rises at 40 ns
-Vclk clks 0 PULSE(0 {dvdd} 1n 100p 100p 2.4n 5n 10)
+* five clocks, two of them after reset to load the code, then CLK stays low, and PD rises at 40 ns
+Vclk clks 0 PULSE(0 {dvdd} 1n 100p 100p 2.4n 5n 5)
 Rclk clks clk 200
 Vrst rsts 0 PWL(0 0 13.5n 0 13.6n {dvdd})
 Rrst rsts rst_n 1.5k
