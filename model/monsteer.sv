@@ -2,10 +2,12 @@
 `timescale 1ns/1fs
 
 module dac_model (
-  input logic        CLK,
-  input logic        PD,
-  input logic [14:0] T,
-  input logic [3:0]  B
+  input  logic        CLK,
+  input  logic        PD,
+  input  logic [14:0] T,
+  input  logic [3:0]  B,
+  output real         OUTP,              // V
+  output real         OUTN               // V
 );
   localparam int  CELLS = 19;            // T[0..14], then B[0..3]
   localparam int  P = 0, N = 1;          // output sides: OUTP, OUTN
@@ -54,7 +56,7 @@ module dac_model (
 
   task automatic load(input string path);
     int fd, got, k, cells_read, globals_read;
-    string key;
+    string key, comment;
     real value [11];
 
     fd = $fopen(path, "r");
@@ -62,6 +64,10 @@ module dac_model (
     cells_read = 0;
     globals_read = 0;
     while ($fscanf(fd, "%s", key) == 1) begin
+      if (key.substr(0, 0) == "#") begin
+        void'($fgets(comment, fd));
+        continue;
+      end
       if (key == "avdd") begin
         got = $fscanf(fd, "%f", avdd);
         if (got != 1 || !(avdd > 0.0)) fail("bad avdd");
@@ -175,6 +181,8 @@ module dac_model (
     iop = (avdd - v[P]) * load_conductance(P);
     ion = (avdd - v[N]) * load_conductance(N);
     vout = v[N] - v[P];
+    OUTP = v[P];
+    OUTN = v[N];
   endtask
 
   // DEFAULTS AND START
@@ -273,15 +281,19 @@ module dac_model (
   end
 endmodule
 
+// The supplies and IREF are left out: the parameter file fixes AVDD and the cells' currents at its
+// corner, so a supply port here would be one that nothing reads.
 module monsteer_model (
-  input logic       CLK,
-  input logic       RST_N,
-  input logic       PD,
-  input logic [7:0] D
+  input  logic       CLK,
+  input  logic       RST_N,
+  input  logic       PD,
+  input  logic [7:0] D,
+  output real        OUTP,               // V, with the parameter file's termination
+  output real        OUTN                // V
 );
   logic [14:0] t;
   logic [3:0]  b;
 
   ctrl      u_ctrl (.CLK(CLK), .RST_N(RST_N), .D(D), .T(t), .B(b));
-  dac_model u_dac  (.CLK(CLK), .PD(PD), .T(t), .B(b));
+  dac_model u_dac  (.CLK(CLK), .PD(PD), .T(t), .B(b), .OUTP(OUTP), .OUTN(OUTN));
 endmodule
