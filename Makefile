@@ -11,7 +11,7 @@ STIMULI := benches/stim/func.inc benches/stim/func_codes.txt benches/stim/sfdr23
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup netlists stimuli layout layout-png cellrow-png core-png rnet test pytest signoff flow blocks skew sfdr95-corners step-check vlostep window input-timing crossings plots model-sweep clean
+.PHONY: all setup netlists stimuli layout layout-png cellrow-png core-png rnet test pytest signoff flow blocks skew sfdr95-corners step-check vlostep window input-timing crossings plots model-sweep model-example clean
 # func once at typical: the supplies are set, so the crossing rows' own points are left to CI
 all: setup netlists stimuli layout
 	signoff sim signoff/monsteer.toml func --corner tt --at vdd=3.3 --at dvdd=1.2
@@ -160,6 +160,17 @@ model-sweep: netlists stimuli layout
 	signoff sim signoff/monsteer.toml sfdr95 --corner tt --out build/signoff/model-sweep-sfdr95
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 	$(PYTHON) doc/model_sweep.py build/signoff/model-sweep/spec/model build/signoff/model-sweep-sfdr95/spec/sfdr95/tt
+
+# the model as a system designer places it, on the committed parameter file of one corner
+CORNER ?= tt
+STDCELL_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+EXAMPLE := build/model_example
+model-example:
+	@mkdir -p $(EXAMPLE)
+	@test -s model/params/monsteer_$(CORNER).txt || { echo "no model/params/monsteer_$(CORNER).txt (CORNER = tt, ss_cold or ff_hot)"; exit 1; }
+	iverilog -g2012 -gno-specify -s example_tb -o $(EXAMPLE)/example_tb.vvp model/example_tb.sv model/monsteer.sv rtl/ctrl.sv \
+	  $(STDCELL_VERILOG)/sg13g2_stdcell.v $(STDCELL_VERILOG)/sg13g2_udp.v > $(EXAMPLE)/iverilog.log 2>&1 || { cat $(EXAMPLE)/iverilog.log; exit 1; }
+	vvp -n $(EXAMPLE)/example_tb.vvp +model_params=model/params/monsteer_$(CORNER).txt +out=$(EXAMPLE)/monsteer_$(CORNER).txt
 
 # the datasheet's curves (doc/*.png) from the last `make test`; needs matplotlib
 plots:
