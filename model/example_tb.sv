@@ -43,8 +43,8 @@ module example_tb;
   end
 
   // STIMULUS
-  // D and RST_N change on CLK's falling edge, as an upstream register clocked on CLK would
-  // launch them half a period ahead of the DAC's input register.
+  // D and RST_N change on CLK's falling edge, half a period from the input register's edge, which
+  // is where the macro's input timing wants them.
   task automatic apply(input logic [7:0] code);
     D = code;
     @(negedge CLK);

@@ -137,6 +137,41 @@ T/B arrivals are that run's flow bench.
 Power and the power-down current are in the table above (power, pd_current), and the wake-up figure is
 the wakeup row.
 
+## Behavioural model
+
+`monsteer_model` (model/monsteer.sv) can stand in for the macro in a system testbench. It contains
+ctrl's RTL and a real-number model of the 19 cells into the two loads, whose currents, output
+conductances, switch timing, loads and output capacitance come from a parameter file.
+
+| port | direction | type | function |
+|---|---|---|---|
+| CLK, RST_N, PD | input | logic | as the macro's pins |
+| D[7:0] | input | logic [7:0] | as the macro's pin |
+| OUTP, OUTN | output | real | output voltages (V) of the terminated macro |
+
+The supplies and IREF have no port. The parameter file fixes AVDD and the cells' currents at one
+corner, so the model has no dependence on them. The currents drawn through each side's load are
+`u_dac.iop` and `u_dac.ion` (A). PD turns every cell off at once, and the model has no wake-up time.
+
+The file is named by `+model_params=FILE`, and one is committed for each corner
+(model/params/monsteer_tt.txt, monsteer_ss_cold.txt and monsteer_ff_hot.txt). model/write_params.py
+writes it from one corner's run folder of the model bench, and its first lines name the run, its commit
+and whether dac_core and rload came from their drawn layouts. The loads in it include the bench's
+termination (50 ohm and 2 pF a side to AVDD), so OUTP and OUTN are the voltages of the terminated
+macro.
+
+`make model-example CORNER=tt` runs model/example_tb.sv in Icarus: reset, codes 0 and 255, then a
+15.625 MHz tone of 64 codes at 200 MS/s. A code registered on CLK's rising edge reaches the outputs
+at the falling edge that follows, and the example reads them just before the next rising edge. On
+the committed files it gives the figures below (model; parameters from `signoff sim ... model` runs
+on the drawn core at 7e96cdc for tt, 2f93866 for ss_cold and 2dc21f1 for ff_hot).
+
+| corner | AVDD (V) | V(OUTN) − V(OUTP) at code 255 (mV) | load a side, with termination (ohm) | full scale (mA) | common mode (V) |
+|---|---|---|---|---|---|
+| tt | 3.3 | 100.81 | 24.98 | 4.035 | 3.2496 |
+| ss_cold | 3.0 | 104.81 | 26.03 | 4.026 | 2.9476 |
+| ff_hot | 3.6 | 96.54 | 23.84 | 4.050 | 3.5517 |
+
 ## Curves
 
 ![INL and DNL, worst ss_cold sample](inl_ss_cold.png)
