@@ -49,10 +49,18 @@ proc place {cell name x y} {
     select clear
 }
 
+# class and use go into the LEF
 proc port_label {name layer x1 y1 x2 y2} {
     rect $layer $x1 $y1 $x2 $y2
     label $name FreeSans 0.3um 0 0 0 c $layer
     port make
+    switch -glob -- $name {
+        AVDD - DVDD { port class inout; port use power }
+        AVSS - DVSS { port class inout; port use ground }
+        CLK         { port class input; port use clock }
+        OUT*        { port class output; port use signal }
+        default     { port class input; port use signal }
+    }
 }
 
 # CTRL

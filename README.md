@@ -96,6 +96,59 @@ Every bench of `signoff/monsteer.toml` that instantiates dac_core simulates the 
 extraction too. The block benches that place a leaf alone (drv, vlo, vloloop, vlostep) simulate that
 leaf's own extraction.
 
+### The macro
+
+The macro is one more drawn cell, `layout/monsteer.tcl`, and `make macro` writes what a chip places:
+build/macro/monsteer.gds and build/macro/monsteer.lef (Magic's `lef write -hide`), neither committed.
+It is 801.20 × 329.77 um (0.264 mm²), lower left at (0, 0).
+
+- dac_core stands at the bottom. ctrl's routed block (flow/, OpenROAD-flow-scripts) sits above it,
+  8 um up, as wide as the 19 columns: flow/pins.tcl fixes each T and B pin on ctrl's bottom edge right
+  over its column's input, so the 19 lines are straight Metal4 wires of the same length. ctrl's CLK pin
+  sits over clkdrv's input and one wire feeds both; it comes in at the top left and crosses the gap on
+  Metal3.
+- rload sits at the left beside the output pins. IOP runs straight to the left edge as OUTP and rises
+  into rload's OUTP pin; ION turns up into rload's OUTN pin before that riser and reaches the edge on
+  Metal3 under it. AVDD reaches rload on Metal5 across the gap.
+- dac_core's AVSS, AVDD, DVDD, DVSS, PD and IREF straps run on up to the top edge beside ctrl. DVDD
+  joins ctrl's outer ring on TopMetal1 and DVSS its inner ring on TopMetal2.
+- ctrl's area is marked DIGITALID (GDS 16/0, Magic's `digisub`), which keeps its substrate out of the
+  common one in the extraction, so DVSS (tied to it under every standard cell's rail) and AVSS (tied
+  to it in every analog block) stay two nets in LVS. `signoff/digisub_pair.toml` showed this first on a
+  small pair of cells (kit standard cells beside an hv NMOS), and its fault shows LVS refusing the pair
+  without the mark. The kit's KLayout LVS deck splits the substrate at 60/0 (DigiSub), which Magic
+  does not write, so an LVS with that deck would join the two grounds; the silicon substrate is one.
+
+![the drawn macro](doc/monsteer.png)
+
+| pin | layer | edge | position (um) |
+|---|---|---|---|
+| CLK | Metal4 | top | x 65.75–66.25 |
+| D[7] .. D[0] | Metal4 | top | x 129.8 + 12k to 130.2 + 12k, k = 0 (D[7]) .. 7 (D[0]) |
+| RST_N | Metal4 | top | x 225.8–226.2 |
+| AVSS | Metal4 | top | x 299.0–302.0 |
+| AVDD | Metal4 | top | x 303.0–306.0 |
+| DVDD | Metal4 | top | x 307.0–308.2 |
+| DVSS | Metal4 | top | x 309.0–310.2 |
+| PD | Metal4 | top | x 311.0–312.2 |
+| IREF | Metal4 | top | x 313.0–314.2 |
+| OUTP | Metal4 | left | y 194.265–196.265 |
+| OUTN | Metal3 | left | y 197.265–199.265 |
+
+| block in the macro | origin (um) | size (um) | area (um²) |
+|---|---|---|---|
+| dac_core | (70.00, 0) | 733.20 × 264.07 | 193,610 |
+| ctrl, routed | (69.76, 272.065) | 225.60 × 56.70 | 12,792 |
+| rload | (4.00, 202.00) | 61.00 × 17.00 | 1,037 |
+| macro | (0, 0) | 801.20 × 329.77 | 264,210 |
+
+`signoff/macro.toml` judges the macro as one block: the kit's DRC, LVS against spice/monsteer.spice
+(the hand-written level, dac_core's netlist and its leaves, ctrl's standard cells), extraction, the
+LEF check, and pd_current on the extracted macro at the three corners. Its planted fault takes T[5]'s
+wire to T[4]'s input, which LVS must refuse. In `signoff/monsteer.toml` the macro is listed with its
+layout, so func, sfdr95, pdcurrent and the window bench simulate its flat extraction, the logic's
+standard cells and every route included, and spice/monsteer.spice holds no estimate.
+
 ## Results
 
 Every figure below was printed by `signoff run` in CI (`bash .ci/run` on a clean clone of commit

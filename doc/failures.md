@@ -455,3 +455,28 @@ and LVS found IN, INB, GATE and MP's gate open. **Fix:** 0.2 um squares, as in t
 **Metal2 area and notch (layout).** The kit's DRC found MP's source stripe (0.2 by 0.44 um) under the
 0.144 um² minimum area, and a 0.2 um notch where GATE's riser was narrower than its via pad. **Fix:**
 the stripe is lengthened on Metal2, and the riser is the pad's width.
+
+## The macro (monsteer)
+
+**The platform's supply grid did not fit ctrl's five rows (flow).** With the die as wide as the 19
+columns (225.6 × 56.7 um), the flow stopped in the supply grid: PDN-0185, no room for the
+platform's TopMetal2 stripes in a 18.9 um tall core. **Fix:** flow/pdn.tcl is the platform's grid
+less those stripes; the ring and the TopMetal1 stripes stay, and the macro joins DVDD and DVSS to
+the ring.
+
+**Setup missed on the wide block (flow).** The first routed wide block missed setup by 0.114 ns at
+the slow corner (T[14] at 2.27 ns against 2.16): the launch delay's buf_1 now drove eight flip-flops
+spread over 190 um, 0.29 ns with a 0.28 ns slew. **Fix:** a buf_4 in the launch delay (rtl/ctrl.sv);
+the lines came 0.19 ns earlier at slow and 0.06 ns at fast, setup slack +0.081 and hold +0.083 ns.
+With the window measured on the drawn macro (late bound 2.19 ns) and the extracted wire load in
+flow/ctrl.sdc, the slacks are +0.124 and +0.072 ns.
+
+**TopVia1 enclosure at the DVSS strap (layout).** The kit's DRC found four TV1.d errors (TopMetal1
+must enclose TopVia1 by 0.42 um) where DVSS climbs from its 1.2 um strap to TopMetal2. **Fix:** the
+TopVia1 areas are inset 0.5 um from the TopMetal1 pad's edges, and the pad reaches 0.5 um left of
+the strap.
+
+**LVS found the launch buffer's old size (netlist).** The first LVS of the macro matched every net
+but found u_launch's buffer four times the schematic's width: build/netlist/ctrl.spice was older
+than the rebuilt Yosys netlist. **Fix:** none in the design; `make netlists` writes it again from
+build/ctrl/ctrl.json, which the flow and the macro share.
