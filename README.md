@@ -244,7 +244,7 @@ c7d55a9 with the schematic cells; not run again).
 Two commands, from a clone, on a machine with the tools below:
 
 ```
-make          # builds every netlist (xschem, Yosys), the stimuli and every drawn layout (Magic), and runs func at typical
+make          # builds every netlist (xschem, Yosys), the stimuli, every drawn layout (Magic), ctrl's routed block (OpenROAD) and the macro's GDS and LEF (build/macro)
 make test     # installs numpy and pytest from PyPI, runs the measurement tests, then signoff run on every configuration
 ```
 
@@ -264,7 +264,9 @@ make test     # installs numpy and pytest from PyPI, runs the measurement tests,
 | `make model-sweep` | the model bench at every corner, then SFDR and SNDR against output frequency on the model (doc/model_sweep.md, .png) |
 | `make flow` | ctrl through OpenROAD-flow-scripts alone, into build/flow |
 | `make input-timing` | D's setup and hold time at ctrl's pins on the block that `make flow` routed |
-| `make window` | the latches' window at ctrl's pins on the whole circuit, at the two crossings that bound it |
+| `make window` | the latches' window at ctrl's pins on the drawn macro, at the two crossings that bound it |
+| `make macro`, `make macro-png` | the macro's GDS and LEF (build/macro, also part of `make`), and doc/monsteer.png with its blocks named |
+| `make model-example CORNER=tt` | the model as a system designer places it (model/example_tb.sv in Icarus): reset, codes 0 and 255, then a 15.625 MHz tone at 200 MS/s on model/params/monsteer_CORNER.txt; prints OUTP and OUTN and writes build/model_example/monsteer_CORNER.txt |
 | `make plots` | the curves in doc/ from the last `make test` |
 
 Tools it needs, all found on PATH:
