@@ -1,4 +1,4 @@
-* fullscale: full-scale current at codes 0 and 255 on dac_core + rload, through 0 V ammeters (R3)
+* fullscale: full-scale current at codes 0 and 255 on dac_core + rload, through 0 V ammeters (R3), with the IREF pin and output levels
 .include ../spice/dac_core.spice
 .include ../build/netlist/rload.spice
 .include common_supplies.inc
@@ -42,21 +42,39 @@ Vion outn ion 0
 Xload avdd outp outn rload
 
 .control
-save i(viop) i(vion)
+save i(viop) i(vion) v(iref) v(outp) v(outn)
 
 * Sparse 1.3 instead of KLU, because at ss_cold KLU finds the cell cascode's internal source node
 * singular under every gmin and source step, and ngspice falls back to a transient start.
 option sparse
 
-* code 0, then code 255, each giving an ifs_ma
+* CODE 0
 op
 let ion0 = i(vion) * 1000
 echo "ifs_ma = $&ion0"
+echo "iref_pin_v = $&v(iref)"
+echo "outp_code0_v = $&v(outp)"
+echo "outn_code0_v = $&v(outn)"
+let common0 = (v(outp) + v(outn)) / 2
+echo "out_cm_v = $&common0"
+let diff0 = v(outn) - v(outp)
+set diff0 = "$&diff0"
+
+* CODE 255
 alter vsel dc = 1
 op
 let iop255 = i(viop) * 1000
 let ion255 = i(vion) * 1e6
 echo "ifs_ma = $&iop255"
 echo "leak_off_ua = $&ion255"
+echo "iref_pin_v = $&v(iref)"
+echo "outp_code255_v = $&v(outp)"
+echo "outn_code255_v = $&v(outn)"
+let common255 = (v(outp) + v(outn)) / 2
+echo "out_cm_v = $&common255"
+
+* differential swing from code 0 to code 255, peak to peak
+let swing = v(outn) - v(outp) - $diff0
+echo "out_swing_vpp = $&swing"
 .endc
 .end
