@@ -77,7 +77,7 @@ if {![regexp -nocase -line {^\s*\.subckt\s+dac_core\s} [slurp $run/cells.spice]]
     fail "the netlist holds no dac_core (list it in the bench's cell)"
 }
 file copy -force $pdk/ihp-sg13g2/libs.tech/ngspice/.spiceinit $run/.spiceinit
-foreach file {stim/model_cells.inc stim/sfdr23.inc common_supplies.inc model_cells.sp model_timing.sp} {
+foreach file {stim/model_cells.inc stim/sfdr23.inc common_supplies.inc model_cells.sp model_timing.sp model_noise.sp} {
     file copy -force benches/$file $run/$file
 }
 
@@ -98,6 +98,7 @@ simulate model_cells.sp {model_cells.txt model_ac.txt model_noise.txt}
 set t0_23 [string trim [slurp benches/stim/sfdr23_t0.txt]]
 if {$mode eq "full"} {
     simulate model_timing.sp {model_timing.txt model_timing_held.txt}
+    simulate model_noise.sp {model_noise_density.txt}
     set blocks [measure parameters parameters.log model-params $run/model_cells.txt \
                     --ac $run/model_ac.txt --timing $run/model_timing.txt \
                     --timing-held $run/model_timing_held.txt -o $run/model_params.txt]
@@ -160,4 +161,16 @@ puts "sfdr_nyquist_dbc = [dict get $nyquist sfdr_dbc]"
 puts [format "fin_nyquist_mhz = %.6g" [expr {$fin / 1e6}]]
 puts [format "noise_uv = %.4g" [expr {$noise * 1e6}]]
 dict for {key value} $blocks { puts "$key = $value" }
+
+# differential output noise density at 1 and 10 MHz, codes 0 and 128
+set density [slurp $run/model_noise_density.txt]
+foreach code {code0 mid} {
+    set pattern "noise_${code}_nv\\s+(\\S+)\\s+(\\S+)"
+    if {![regexp $pattern $density -> at_1mhz at_10mhz]} { fail "model_noise_density.txt holds no noise_${code}_nv" }
+    foreach value [list $at_1mhz $at_10mhz] {
+        if {![string is double -strict $value] || !($value > 0)} { fail "noise density $value at $code is no positive number" }
+    }
+    puts "noise_${code}_1mhz_nv = $at_1mhz"
+    puts "noise_${code}_10mhz_nv = $at_10mhz"
+}
 puts "model: sndr_db adds the output noise of a .noise run at one operating point (ngspice has no periodic noise); the model's record itself is noiseless"
