@@ -418,3 +418,21 @@ clock spine is balanced), B[3] +3.8, B[2] +4.4, B[1] +7.7 and B[0] +15.6 ps afte
 cell 5.1 ps later with its line rising than falling. It is the leaves' own coupling (the same deck on
 the leaves' extractions with estimated routes gave 20.7 ps), not the routes. **Fix:** the switch
 cells' balance plates (cellsw, above); the skew bench on the drawn core then gives 8.3 ps at tt.
+
+## Pins and output noise (pins, model benches)
+
+**The pins bench ran past its 5 minutes (bench).** The first pins deck had `.tran 10p 122n` with no
+maximum step, and ngspice takes the print step as the maximum when it is the smaller, so the whole
+macro crawled in 10 ps steps (2,032 points in the first 20 ns). **Fix:** `.tran 100p 122n 0 2n`, and
+the edges' own breakpoints set the steps where the pins move. A corner now takes about 35 CPU-seconds.
+
+**Pin charge read 25 % high from the sampled current (bench).** `.meas integ` of each source's current
+gave 2.17 fF at D[0] and 106 fF at CLK at reltol 1e-4, and 2.16 and 112 fF at reltol 1e-3: the
+trapezoid over the saved points misses the charge at the edges. **Fix:** each source's current is
+integrated on a 1 pF capacitor through a current-controlled source, which the simulator integrates
+with its own method. D[0] reads 1.720 fF and CLK 92.43 fF at both tolerances.
+
+**No density at code 0 (bench).** The first noise deck read `onoise_spectrum` straight after its
+first `.noise`, where ngspice has already moved to the integrated plot, so the line for code 0 came
+out empty. **Fix:** `setplot noise1` (and `noise3` for the second run) before the spectrum is read,
+and the model bench fails unless both codes give two positive numbers.
