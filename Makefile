@@ -11,7 +11,7 @@ STIMULI := benches/stim/func.inc benches/stim/func_codes.txt benches/stim/sfdr23
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup netlists stimuli layout layout-png cellrow-png core-png rnet test pytest signoff flow blocks skew sfdr95-corners step-check vlostep window input-timing crossings plots model-sweep clean
+.PHONY: all setup netlists stimuli layout layout-png cellrow-png core-png rnet test pytest signoff flow blocks skew pins sfdr95-corners step-check vlostep window input-timing crossings plots model-sweep clean
 # func once at typical: the supplies are set, so the crossing rows' own points are left to CI
 all: setup netlists stimuli layout
 	signoff sim signoff/monsteer.toml func --corner tt --at vdd=3.3 --at dvdd=1.2
@@ -132,6 +132,10 @@ blocks: netlists
 
 skew: netlists layout
 	signoff sim signoff/monsteer.toml skew --corner tt,ss_cold,ff_hot
+
+# each input pin's capacitance and IREF's resistance on the whole macro, for the datasheet
+pins: netlists layout
+	signoff sim signoff/monsteer.toml pins --corner tt,ss_cold,ff_hot
 
 sfdr95-corners: netlists stimuli
 	signoff sim signoff/monsteer.toml sfdr95 --corner tt,ss_cold,ff_hot
