@@ -11,7 +11,7 @@ STIMULI := benches/stim/func.inc benches/stim/func_codes.txt benches/stim/sfdr23
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup netlists stimuli layout macro macro-png layout-png cellrow-png core-png rnet test pytest signoff flow blocks skew sfdr95-corners step-check vlostep window input-timing crossings plots model-sweep model-example clean
+.PHONY: all setup netlists stimuli layout macro macro-png layout-png cellrow-png core-png rnet test pytest signoff flow blocks skew pins sfdr95-corners step-check vlostep window input-timing crossings plots model-sweep model-example clean
 # the macro's views: every drawn block, the routed logic, and the macro's GDS and LEF
 all: setup netlists stimuli layout macro
 
@@ -157,6 +157,10 @@ blocks: netlists
 
 skew: netlists layout
 	signoff sim signoff/monsteer.toml skew --corner tt,ss_cold,ff_hot
+
+# each input pin's capacitance and IREF's resistance on the whole macro, for the datasheet
+pins: netlists layout
+	signoff sim signoff/monsteer.toml pins --corner tt,ss_cold,ff_hot
 
 sfdr95-corners: netlists stimuli
 	signoff sim signoff/monsteer.toml sfdr95 --corner tt,ss_cold,ff_hot

@@ -480,3 +480,21 @@ the strap.
 but found u_launch's buffer four times the schematic's width: build/netlist/ctrl.spice was older
 than the rebuilt Yosys netlist. **Fix:** none in the design; `make netlists` writes it again from
 build/ctrl/ctrl.json, which the flow and the macro share.
+
+## Pins and output noise (pins, model benches)
+
+**The pins bench ran past its 5 minutes (bench).** The first pins deck had `.tran 10p 122n` with no
+maximum step, and ngspice takes the print step as the maximum when it is the smaller, so the whole
+macro crawled in 10 ps steps (2,032 points in the first 20 ns). **Fix:** `.tran 100p 122n 0 2n`, and
+the edges' own breakpoints set the steps where the pins move. A corner now takes about 35 CPU-seconds.
+
+**Pin charge read 25 % high from the sampled current (bench).** `.meas integ` of each source's current
+gave 2.17 fF at D[0] and 106 fF at CLK at reltol 1e-4, and 2.16 and 112 fF at reltol 1e-3: the
+trapezoid over the saved points misses the charge at the edges. **Fix:** each source's current is
+integrated on a 1 pF capacitor through a current-controlled source, which the simulator integrates
+with its own method. D[0] reads 1.720 fF and CLK 92.43 fF at both tolerances.
+
+**No density at code 0 (bench).** The first noise deck read `onoise_spectrum` straight after its
+first `.noise`, where ngspice has already moved to the integrated plot, so the line for code 0 came
+out empty. **Fix:** `setplot noise1` (and `noise3` for the second run) before the spectrum is read,
+and the model bench fails unless both codes give two positive numbers.
