@@ -56,8 +56,9 @@ Vion outn ion 0
 Xload avdd outp outn rload
 
 * TRANSIENT
-* Maximum step 200 ps, as each output is read once a clock, 2.5 ns after the cells could switch.
-.param maxstep=200p
+* Maximum step 500 ps, as each output is read once a clock, 2.5 ns after the cells could switch; the
+* clock's edges set the steps near them. At tt, 200 ps gave the same t_wake and VLO error.
+.param maxstep=500p
 .csparam maxstep={maxstep}
 .control
 set wr_singlescale
