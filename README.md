@@ -328,6 +328,20 @@ minutes against 2.7–3.0). It is inside the 200 held for a 2-core machine and o
 so ci_cpu stays in signoff/pending. A 100 ps step in func (9 % of its runs) was tried and not taken:
 it moved the latch hold margin by 17 ps.
 
+**Projection before the macro went in.** func at tt was run by hand on the same machine in the same
+hour on the macro's flat extraction (ctrl's standard cells and routes extracted with the core) and
+on the netlist of the CI run of 3e70a1e (the drawn core with ctrl's standard-cell schematic and wire
+estimates): 295 to 300 against 229 CPU-seconds (×1.29), with the same 4,167 and 4,197 time points,
+so the rise is the cost of each point. Of the extraction's 9,356 capacitors about 6,000 are ctrl's;
+its fill cells each hold a floating poly stripe, 681 nodes of their own, and leaving those out gave
+272 s (a test by hand, not taken, since the extraction is signoff's). Lumping the coupling between
+ctrl's own nets to ground gave 291 s, so it was not pursued. Applied to func, sfdr95 and pdcurrent,
+with the macro's configuration (DRC, LVS, extraction, LEF, three pins runs, one LVS fault) and the
+flow run twice, that projected about 198 CPU-minutes. Three changes came with it: `make` builds the
+views and no longer runs func (2.9 fewer), pdcurrent loads its code in five clocks instead of ten
+(1.0 instead of 1.4 minutes at tt on the macro, beside other runs), and wakeup's maximum step went from 200 to 500 ps
+(t_wake 0.16106 us at tt both ways, 7 % fewer CPU-seconds), which projected about 195.
+
 Outside CI: drv 1–2 minutes, vlo about 10, skew about 3.5 a corner (two 71 ns runs of dac_core),
 vlostep under 1, window about 3 a crossing, `make model-sweep` about 19 for the model bench and 7 for
 the sweep.

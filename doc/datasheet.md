@@ -28,16 +28,35 @@ every bias line between transmit bursts.
 
 ## Pins
 
-| pin | direction | domain | function |
+| pin | direction | domain | function | layer, edge, position (um) |
+|---|---|---|---|---|
+| AVDD, AVSS | supply | 3.0–3.6 V | analog supply and ground | Metal4, top, x 303.0–306.0 and 299.0–302.0 |
+| DVDD, DVSS | supply | 1.08–1.32 V | logic supply and ground | Metal4, top, x 307.0–308.2 and 309.0–310.2 |
+| CLK | input | DVDD | conversion clock, 200 MHz; D is registered on the rising edge, the cells switch on the falling edge | Metal4, top, x 65.75–66.25 |
+| RST_N | input | DVDD | asynchronous reset, active low; loads mid-scale 0x80 | Metal4, top, x 225.8–226.2 |
+| PD | input | DVDD | power-down, active high | Metal4, top, x 311.0–312.2 |
+| D[7:0] | input | DVDD | code, offset binary (0x80 is mid-scale) | Metal4, top, D[7] at x 129.8–130.2, then every 12 um to D[0] at 213.8–214.2 |
+| IREF | input | AVDD | 100 uA reference current into the macro | Metal4, top, x 313.0–314.2 |
+| OUTP, OUTN | output | AVDD | differential current output across the internal 50 ohm loads; V(OUTN) − V(OUTP) rises with the code | Metal4 and Metal3, left, y 194.265–196.265 and 197.265–199.265 |
+
+## Layout and views
+
+The macro is 801.20 × 329.77 um (0.264 mm²), its lower left corner at (0, 0). `make macro` writes
+its GDS (build/macro/monsteer.gds) and its LEF abstract (build/macro/monsteer.lef, CLASS BLOCK, the
+pins above, every other shape under OBS); the pictures are doc/monsteer.png and, for the core,
+doc/dac_core.png. The macro uses Metal1 to TopMetal2: TopMetal1 and TopMetal2 only in ctrl's supply
+ring, the joins to it and bias's MIM capacitors.
+
+| block | origin in the macro (um) | size (um) | area (um²) |
 |---|---|---|---|
-| AVDD, AVSS | supply | 3.0–3.6 V | analog supply and ground |
-| DVDD, DVSS | supply | 1.08–1.32 V | logic supply and ground |
-| CLK | input | DVDD | conversion clock, 200 MHz; D is registered on the rising edge, the cells switch on the falling edge |
-| RST_N | input | DVDD | asynchronous reset, active low; loads mid-scale 0x80 |
-| PD | input | DVDD | power-down, active high |
-| D[7:0] | input | DVDD | code, offset binary (0x80 is mid-scale) |
-| IREF | input | AVDD | 100 uA reference current into the macro |
-| OUTP, OUTN | output | AVDD | differential current output across the internal 50 ohm loads; V(OUTN) − V(OUTP) rises with the code |
+| dac_core (array, cell row, clkdrv, bias) | (70.00, 0) | 733.20 × 264.07 | 193,610 |
+| ctrl, routed by OpenROAD-flow-scripts | (69.76, 272.065) | 225.60 × 56.70 | 12,792 |
+| rload | (4.00, 202.00) | 61.00 × 17.00 | 1,037 |
+
+ctrl's area is marked DIGITALID (GDS 16/0), so an LVS that honours that layer sees DVSS and AVSS as
+two nets. They meet in the silicon substrate all the same; the chip should join them at one point
+near the macro. The kit's KLayout LVS deck splits the substrate at layer 60/0 instead, which the macro
+does not carry.
 
 ## Operating conditions
 
