@@ -152,12 +152,15 @@ standard cells and every route included, and spice/monsteer.spice holds no estim
 ## Results
 
 Every figure below was printed by `signoff run` in CI (`bash .ci/run` on a clean clone of commit
-3e70a1e with an empty HOME, 2026-12-23 10:37–11:10; doc/results.md has every figure by corner, and
-doc/datasheet.md the datasheet). All eight configurations end in `SIGNOFF PASS`: monsteer, dac_core,
-and csarray, swdrv, cellsw, clkdrv, bias and rload for the drawn blocks alone. "from" says what was
-simulated: "extracted core" is dac_core's flat extraction from its drawn layout (Magic, capacitance
-only, routes included) with rload extracted too; "model" is the real-number model with its parameters
-from block runs at the same corner. Mismatch rows take the worst of 10 fixed-seed samples a corner.
+6b84486 with an empty HOME, 2026-12-23 16:30–17:07; doc/results.md has every figure by corner, and
+doc/datasheet.md the datasheet). All ten configurations end in `SIGNOFF PASS`: monsteer, macro,
+dac_core, digisub_pair, and csarray, swdrv, cellsw, clkdrv, bias and rload for the drawn blocks alone.
+"from" says what was simulated: "extracted macro" is the macro's flat extraction from its drawn
+layout (Magic, capacitance only: dac_core, rload, ctrl's standard cells and every route);
+"extracted core" is dac_core's flat extraction with rload extracted, which the benches that place
+the core without ctrl simulate; "model" is the real-number model with its parameters from block runs
+of the extracted core at the same corner. Mismatch rows take the worst of 10 fixed-seed samples a
+corner. No bench simulates a schematic of a drawn block or an estimated wire.
 
 | row (specification) | limit | result | worst at | from |
 |---|---|---|---|---|
@@ -166,78 +169,77 @@ from block runs at the same corner. Mismatch rows take the worst of 10 fixed-see
 | SFDR, 23.4375 MHz, 128 samples, full scale | ≥ 50 dBc | 61.29 dBc (61.29–61.35); the ideal held vector gives 61.38, the DAC's own distortion is 74.0 / 83.4 / 92.3 dBc at tt / ss_cold / ff_hot | ss_cold | extracted core |
 | full-scale current | 3.8–4.2 mA | 4.026–4.050 mA | ss_cold | extracted core |
 | wake-up to 0.5 LSB of mid-scale | ≤ 1 us | 0.166 us (0.161–0.166) | ff_hot | extracted core |
-| AVDD current in power-down, 85 C | ≤ 2 uA | 0.046 uA (0.020–0.046) | ff_hot | extracted core |
-| power, 95.3125 MHz tone | ≤ 32 mW | 20.2 mW | tt | extracted core |
-| whole circuit, worst sampled error (func_tt, func) | ≤ 1 LSB | 0.010 LSB (0.009–0.010) | ff_hot | extracted core |
+| AVDD current in power-down, 85 C | ≤ 2 uA | 0.046 uA (0.021–0.046) | ff_hot | extracted macro |
+| power, 95.3125 MHz tone | ≤ 32 mW | 20.2 mW | tt | extracted macro |
+| whole circuit, worst sampled error (func_tt, func) | ≤ 1 LSB | 0.010 LSB (0.009–0.010) | ss_cold | extracted macro |
 | stability of VLO's recharge loop, worst phase margin | ≥ 45° | 53.9° (53.9–56.2) | ss_cold | extracted bias and array |
 | model against transistors, SFDR at 23.4375 MHz (model_agreement) | ≤ 3 dB | 0.130 dB (0.040–0.130) | ss_cold | model and extracted core |
-| stretch: SFDR at 95.3125 MHz | ≥ 45 dBc | 58.41 dBc; own distortion 59.85 dBc at the bench's 50 ps step | tt | extracted core |
+| stretch: SFDR at 95.3125 MHz | ≥ 45 dBc | 58.64 dBc; own distortion 61.15 dBc at the bench's 50 ps step | tt | extracted macro |
 | stretch: SNDR near Nyquist, 2,048 samples at 95.41 MHz | ≥ 47 dB | 47.25 dB (47.25–47.55) with a .noise estimate | tt | model |
 | logic bench: every code and a seeded random sequence, RTL and gate level (logic_bench) | 0 failures | 0 | | Icarus, RTL and Yosys netlist |
 | reset test: unknown outputs after reset, RTL and gate level (logic_reset) | 0 | 0 | | Icarus, RTL and Yosys netlist |
 | routing violations after the kit's OpenROAD flow (flow_drc) | 0 | 0 | | routed ctrl |
-| setup and hold slack, slow and fast Liberty, 5 % derate | ≥ 0 ns | setup 0.060 ns, hold 0.107 ns | slow (setup), fast (hold) | routed ctrl, parasitics extracted |
+| setup and hold slack, slow and fast Liberty, 5 % derate | ≥ 0 ns | setup 0.124 ns, hold 0.072 ns | slow (setup), fast (hold) | routed ctrl, parasitics extracted, the load of the extracted macro |
 
 | row (the project's own) | limit | result | worst at | from |
 |---|---|---|---|---|
-| latch setup: code at every driver's latch before it opens | ≥ 0.5 ns | 0.77 ns | ss_cold | extracted core |
-| latch hold: after it closes | ≥ 0.2 ns | 0.43 ns | ff_hot | extracted core |
-| latch hold, DVDD 1.32 V with AVDD 3.0 V | ≥ 0.2 ns | 0.35 ns | ff_hot | extracted core |
-| latch setup, DVDD 1.08 V with AVDD 3.6 V | ≥ 0.5 ns | 0.78 ns | ss_cold | extracted core |
+| latch setup: code at every driver's latch before it opens | ≥ 0.5 ns | 0.71 ns | ss_cold | extracted macro |
+| latch hold: after it closes | ≥ 0.2 ns | 0.44 ns | ff_hot | extracted macro |
+| latch hold, DVDD 1.32 V with AVDD 3.0 V | ≥ 0.2 ns | 0.35 ns | ff_hot | extracted macro |
+| latch setup, DVDD 1.08 V with AVDD 3.6 V | ≥ 0.5 ns | 0.71 ns | ss_cold | extracted macro |
 | VLO's distance from its final level 1 us after release | ≤ 20 mV | 0.011 mV | ss_cold | extracted core |
 | the model's full-scale current (model_full_scale) | 3.8–4.2 mA | 4.026–4.050 mA | ff_hot | model |
+| CLK pin capacitance of the drawn macro (`signoff/macro.toml`) | ≤ 150 fF | 84.5 fF (73.7–84.5) | ff_hot | extracted macro |
 | full scale of the drawn core alone (`signoff/dac_core.toml`) | 3.8–4.2 mA | 4.026–4.050 mA | ss_cold | extracted core |
+| DVSS against AVSS with 0.1 V across, the pair under DIGITALID (`signoff/digisub_pair.toml`) | ≤ 1 nA | met at every corner | | extracted pair |
 | current into the reference units (`signoff/bias.toml`), 125.5 uA within 2 % | | met at every corner | | extracted bias |
 | the two loads' mismatch (`signoff/rload.toml`), 10 samples | ≤ 1.5 % | met at every corner | | extracted rload |
 | unary line against the mean line (`signoff/csarray.toml`, array alone) | ≤ 0.3 LSB | met at every corner | | extracted array |
 | GP and GN cross below AVDD (`signoff/swdrv.toml`) | ≤ 0.15 V | met at every corner | | extracted swdrv |
-| output impedance at 23.4375 MHz (`signoff/cellsw.toml`) | ≥ 63 … 1,008 kOhm | met at every corner (978 / 1,134 / 1,578 / 1,931 / 2,172 kOhm at tt in the cells' own run) | | extracted switch cells |
+| output impedance at 23.4375 MHz (`signoff/cellsw.toml`) | ≥ 63 … 1,008 kOhm | met at every corner | | extracted switch cells |
 | CKB's delays (`signoff/clkdrv.toml`) | ≤ 0.600 / ≥ 0.834 ns | met | | extracted clkdrv |
 
-Each drawn block's configuration also passes the kit's DRC (no error), LVS against its netlist and
-extraction. The five planted faults are caught in the same CI run: the cascode gates on VBN, now in
-`layout/dac_core.tcl` and `spice/dac_core.spice` together (full scale about 3.0 to 3.1 mA, and through
-the model's full-scale row), the pull-up's power-down switch left out of `layout/bias.tcl` and
-`xschem/bias.sch` together (several hundred uA to 1.5 mA in power-down), one unit's drain on its
-neighbour's line in the array (LVS), GP and GN crossed in cellsw (LVS) and an off-by-one threshold in
-ctrl's decoder (logic bench). The fault figures were read from a `signoff run --only faults` of the
-drawn core before CI: 2.995–3.087 mA and 860–1,508 uA.
-
-The INL and DNL samples are other draws than before, not a worse array: the kit's mismatch draws
-follow the device order of the netlist, and the core's flat extraction orders every device anew.
+Each drawn block's configuration, the macro's included, also passes the kit's DRC (no error), LVS
+against its netlist and extraction, and the macro's LEF check. The eight planted faults are caught in
+the same CI run: T[5]'s wire taken to T[4]'s input in the macro (LVS), the cascode gates on VBN in
+`layout/dac_core.tcl` and `spice/dac_core.spice` together (full scale 2.995–3.087 mA, and through the
+model's full-scale row), the pull-up's power-down switch left out of `layout/bias.tcl` and
+`xschem/bias.sch` together (860–1,508 uA in power-down, on the extracted macro), the DIGITALID mark
+left out of the pair (LVS: DVSS and AVSS shorted), one unit's drain on its neighbour's line in the
+array (LVS), GP and GN crossed in cellsw (LVS) and an off-by-one threshold in ctrl's decoder (logic
+bench, 568 failed checks).
 
 **Glitch impulse.** func prints the area between the output and an ideal step at every major carry.
-At the mid-scale carry 128→127 it is −0.072 pV·s at tt and −0.095 pV·s at ss_cold, the worst corner,
-against −0.110 / −0.126 pV·s before the switch cells' balance plates (doc/design_review.rst). One
-LSB held for 1 ns is 0.78 pV·s. func runs at a 50 ps maximum step, so these are coarse readings.
+On the extracted macro the mid-scale carry 128→127 reads −0.050 / −0.077 / −0.055 pV·s at tt /
+ss_cold / ff_hot. One LSB held for 1 ns is 0.78 pV·s. func runs at a 50 ps maximum step, so these are
+coarse readings.
 
 **Own distortion.** The agreement row reads SFDR at 23.4375 MHz, which the record's quantisation sets,
 so the model bench prints each side's own distortion too: 70.4 / 82.3 / 94.6 dBc on the model against
 74.0 / 83.4 / 92.3 dBc on the transistors at tt / ss_cold / ff_hot. At 95.3125 MHz the own distortion
-(59.9 dBc) is the bench's 50 ps step's as much as the circuit's; no 10 ps run of the core was made.
+(61.15 dBc on the macro) is the bench's 50 ps step's as much as the circuit's; no 10 ps run was made.
 
-**Timing.** The routed lines arrive 1.62 to 2.10 ns after CLK at the slow corner and 0.68 to 0.87 ns at
-the fast one (the flow's own report). The latches' window at ctrl's pins on the drawn core is 0.566 to
-2.163 ns (`make window`), which flow/ctrl.sdc holds as 0.57 to 2.16 ns, so 0.107 ns of hold and 0.060
-ns of setup slack are left. The cells switch together on CLK's falling edge: on the drawn core the
-skew bench reads 8.3 / 7.6 / 8.0 ps at tt / ss_cold / ff_hot over T[14], T[5], T[0] and B[3]..B[0],
-both directions, against the 10 ps budget (`make skew`, each cell's instant from the output's charge).
-About 5 ps of it is a line's rise against its fall, in every cell alike.
+**Timing.** The routed lines arrive 1.52 to 2.07 ns after CLK at the slow corner and 0.64 to 0.87 ns at
+the fast one (the flow's own report). The latches' window at ctrl's pins on the drawn macro is 0.568
+to 2.194 ns (`make window` on 64f2b25, the macro's extraction), which flow/ctrl.sdc holds as 0.57 to
+2.19 ns with the extracted wire load, so 0.072 ns of hold and 0.124 ns of setup slack are left. D's
+setup and hold times at ctrl's pins are −0.637 / 0.923 ns (slow) and −0.283 / 0.395 ns (fast)
+(`make input-timing` on the block `make flow` routed from the tree of 6b84486). The skew bench was not run again: the macro does not
+change the core, and it read 8.3 / 7.6 / 8.0 ps on the drawn core (CI run of 3e70a1e's tree).
 
 Only `SIGNOFF PASS` is signed off. `signoff/pending`, which CI prints, lists what is not met or not
-built yet: the macro is not drawn.
+built yet: the CI's CPU time (ci_cpu).
 
 ![func at tt](doc/func_tt.png)
 ![sfdr23 at tt](doc/sfdr23_tt.png)
 ![INL and DNL, worst ss_cold sample](doc/inl_ss_cold.png)
 ![SFDR and SNDR against frequency on the model](doc/model_sweep.png)
 
-The curves come from the CI run's folders by `make plots` (doc/plots.py): the whole circuit's output
-through the func codes with its samples, the 23.4375 MHz spectrum, and the worst mismatch sample's INL
-and DNL at ss_cold, all from the extracted cells with the routes estimated (CI run of 96bbb76; not
-redrawn from the drawn core's run). SFDR and SNDR against output
-frequency come from the model at each corner (`make model-sweep`, doc/model_sweep.md, the CI run of
-c7d55a9 with the schematic cells; not run again).
+The curves come from the CI run's folders by `make plots` (doc/plots.py, CI run of 6b84486): the
+whole circuit's output through the func codes with its samples (extracted macro), the 23.4375 MHz
+spectrum and the worst mismatch sample's INL and DNL at ss_cold (extracted core). SFDR and SNDR against
+output frequency come from the model at each corner (`make model-sweep`, doc/model_sweep.md, the CI
+run of c7d55a9 with the schematic cells; not run again).
 
 ## Running it
 
@@ -287,30 +289,36 @@ Tools it needs, all found on PATH:
 ## CPU time
 
 Each run is one process on one core (ngspice with one thread). The columns are the minutes from each
-run's start to its end in the CI run of commit 3e70a1e (2026-12-23 10:37–11:10, 8 runs at a time on 8
-cores with nothing else running), close to CPU minutes. The whole `.ci/run` took 1,949 s and 187.7
-CPU-minutes (`time`: 11,205 s user and 56 s system). The machine's yardstick, sfdr23 at tt run alone
-(extracted leaves, routes estimated), took 4.79 CPU-minutes that day at 08:16. Every bench on dac_core
-runs on the drawn core's flat extraction.
+run's start to its end in the CI run of commit 6b84486 (2026-12-23 16:30–17:07, 8 runs at a time on 8
+cores with nothing else running), close to CPU minutes. The whole `.ci/run` took 2,198 s and 222.6
+CPU-minutes (`time`: 13,277 s user and 78 s system), over the 200 held for a 2-core machine. The
+hour was slow: the benches that did not change since the CI run of 3e70a1e took 13 to 20 % longer
+(static's 30 samples 82.6 against 72.8 minutes, sfdr23 18.3 against 15.2), and the machine's
+yardstick, sfdr23 at tt run alone on the drawn core's extraction, took 5.33 CPU-minutes (318.7 s user)
+right after CI. At 3e70a1e's speed the same CI comes to 186 to 196 CPU-minutes. Every bench on the
+macro (func, sfdr95, pdcurrent, pins) runs on the macro's flat extraction, every other bench on
+dac_core on the core's.
 
 | bench | circuit | tt | ss_cold | ff_hot | runs in CI | sum |
 |---|---|---|---|---|---|---|
-| func (`make`) | monsteer, 36 clocks from reset, once at typical | 2.9 | | | 1 | 2.9 |
-| static | dac_core + rload, 256-code staircase | 2.2–2.5 | 2.1–2.4 | 2.5–2.8 | 10 mismatch samples a corner | 72.8 |
-| fullscale | dac_core + rload, two operating points | 0.2 | 1.3 | 0.2 | 1 a corner | 1.6 |
-| func | monsteer, 36 clocks from reset | 2.8 | 2.7 (2.7 at AVDD 3.6, DVDD 1.08) | 2.7 (2.6 at AVDD 3.0, DVDD 1.32) | 5 | 13.4 |
-| sfdr23 | dac_core + rload, 132 samples, 50 ps, reltol 1e-3 | 4.9 | 5.2 | 5.1 | 1 a corner | 15.2 |
-| sfdr95 | monsteer, 135 samples, 50 ps | 13.6 | — | — | 1 (tt) | 13.6 |
-| wakeup | dac_core + rload, 0.24 us + 1.29 us at 200 ps | 6.7 | 7.5 | 7.7 | 1 a corner | 22.0 |
-| pdcurrent | monsteer, 2 us at 85 C, 5 ns step | 0.7 | 0.8 | 0.7 | 1 a corner | 2.2 |
-| vloloop | bias + array, 17 sinks, AC | 0.9 | 1.3 | 1.3 | 1 a corner | 3.5 |
-| model | dac_core staircase, AC and .noise, dac_core toggled against held for the switch timing, Icarus, the sfdr23 deck again | 8.2 | 9.0 | 8.4 | 1 a corner | 25.6 |
-| modelfs | the dac_core staircase and the model's full scale | 0.5 | 1.0 | 0.5 | 1 a corner | 2.0 |
-| flow | ctrl through OpenROAD-flow-scripts, one core | under 1 (no corners) | | | 1 | under 1 |
+| `make` | the views: netlists, layouts, ctrl's flow, the macro's GDS and LEF; no simulation | | | | 1 | about 2 |
+| static | dac_core + rload, 256-code staircase | 2.7–3.0 | 2.5–2.7 | 2.8–3.0 | 10 mismatch samples a corner | 82.6 |
+| fullscale | dac_core + rload, two operating points | 0.2 | 1.3 | 0.2 | 1 a corner | 1.7 |
+| func | macro, 36 clocks from reset | 4.2 | 4.1 (3.5 at AVDD 3.6, DVDD 1.08) | 3.8 (3.4 at AVDD 3.0, DVDD 1.32) | 5 | 19.0 |
+| sfdr23 | dac_core + rload, 132 samples, 50 ps, reltol 1e-3 | 5.8 | 6.1 | 6.3 | 1 a corner | 18.3 |
+| sfdr95 | macro, 135 samples, 50 ps | 17.9 | — | — | 1 (tt) | 17.9 |
+| wakeup | dac_core + rload, 0.24 us + 1.29 us at 500 ps | 8.1 | 8.9 | 9.2 | 1 a corner | 26.3 |
+| pdcurrent | macro, five clocks, then 2 us at 85 C, 5 ns step | 0.7 | 0.7 | 0.8 | 1 a corner | 2.2 |
+| vloloop | bias + array, 17 sinks, AC | 1.1 | 1.5 | 1.4 | 1 a corner | 4.1 |
+| model | dac_core staircase, AC and two .noise runs, dac_core toggled against held for the switch timing, Icarus, the sfdr23 deck again | 10.4 | 11.7 | 10.5 | 1 a corner | 32.7 |
+| modelfs | the dac_core staircase and the model's full scale | 0.5 | 1.0 | 0.6 | 1 a corner | 2.1 |
+| flow | ctrl through OpenROAD-flow-scripts, one core (and once more in `make`) | under 1 (no corners) | | | 2 | under 2 |
 | logic | Icarus, ctrl and the model, RTL and gate level | under 0.1 (no corners) | | | 1 | under 0.1 |
-| faults | fullscale, modelfs and pdcurrent at every corner, patched and rebuilt, and the logic bench | | | | 10 | about 5 (94 s on 8 cores) |
-| dac_core.toml | DRC, LVS, extraction, fullscale at three corners | 0.2 | 1.3 | 0.2 | 1 | about 2 |
-| csarray, swdrv, cellsw, clkdrv, bias, rload (.toml) | DRC, LVS, extraction, 30 + 3 + 15 + 2 + 3 + 30 short runs, two LVS faults | under 0.1 a run | | | 6 | about 2 |
+| faults | fullscale, modelfs and pdcurrent (on the macro) at every corner, patched and rebuilt, and the logic bench | | | | 10 | about 6 (87 s on 8 cores) |
+| macro.toml | DRC, LVS, extraction, LEF, pins at three corners (0.6 / 0.5 / 0.5), the LVS fault | | | | 1 | about 3 |
+| dac_core.toml | DRC, LVS, extraction, fullscale at three corners | 0.1 | 1.2 | 0.2 | 1 | about 2 |
+| csarray, swdrv, cellsw, clkdrv, bias, rload, digisub_pair (.toml) | DRC, LVS, extraction, 30 + 3 + 15 + 2 + 3 + 30 + 3 short runs, three LVS faults | under 0.1 a run | | | 7 | about 2 |
+| pins (`make pins`, not in CI on monsteer.toml) | macro, 11 pin edges and a 5 uA IREF step, 122 ns | 0.5 | 0.5 | 0.5 | 0 | 0 |
 
 **Projection before the core went in.** sfdr23 and the first static sample were run at tt by hand on
 the drawn core's flat extraction against the leaves' extractions with the routes estimated (the same
@@ -340,7 +348,10 @@ with the macro's configuration (DRC, LVS, extraction, LEF, three pins runs, one 
 flow run twice, that projected about 198 CPU-minutes. Three changes came with it: `make` builds the
 views and no longer runs func (2.9 fewer), pdcurrent loads its code in five clocks instead of ten
 (1.0 instead of 1.4 minutes at tt on the macro, beside other runs), and wakeup's maximum step went from 200 to 500 ps
-(t_wake 0.16106 us at tt both ways, 7 % fewer CPU-seconds), which projected about 195.
+(t_wake 0.16106 us at tt both ways, 7 % fewer CPU-seconds), which projected about 195. The CI then
+took 222.6 on a slower hour; the macro's own share came out as projected (func ×1.42 and sfdr95 ×1.32
+against 3e70a1e's CI, where the unchanged benches ran ×1.13 to ×1.20 slower), and the model bench
+grew by 7.1 minutes, about 0.5 of them its new .noise deck.
 
 Outside CI: drv 1–2 minutes, vlo about 10, skew about 3.5 a corner (two 71 ns runs of dac_core),
 vlostep under 1, window about 3 a crossing, `make model-sweep` about 19 for the model bench and 7 for
