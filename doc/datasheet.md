@@ -75,76 +75,104 @@ The three corners that every figure below was run at are tt (3.3 V, 1.2 V, 27 °
 
 ## Electrical characteristics
 
-"extracted cells" means swdrv, the five switch cells, clkdrv and the unit array simulated from their
-drawn layouts, extracted with capacitance only, with bias and rload as schematics and the routes
-between the blocks as wire estimates (CI run of 96bbb76); "model" means the real-number model with
-parameters from block runs at the same corner. The drawn core (every block drawn, routes included)
-gave the figures of the README's results and doc/results.md, "What the routes moved" (CI run of
-3e70a1e); the table below was not redrawn from that run. Mismatch rows take the worst of 10 fixed-seed samples a corner.
+Every figure below comes from the CI run of commit 6b84486 (`bash .ci/run` on a clean clone with an
+empty HOME, 2026-12-23 16:30–17:07, every configuration SIGNOFF PASS) unless its row names another
+run. "extracted macro" means the macro's flat extraction from its drawn layout (Magic, capacitance
+only: dac_core, rload, ctrl's routed standard cells and every route between them); "extracted core"
+means dac_core's flat extraction with rload extracted, for the benches that drive the core's lines
+directly; "model" means the real-number model with parameters from block runs of the extracted core
+at the same corner. Mismatch rows take the worst of 10 fixed-seed samples a corner.
 
 | parameter | condition | limit | tt | ss_cold | ff_hot | from |
 |---|---|---|---|---|---|---|
 | resolution | | | 8 bits | | | |
-| INL, endpoint fit | 10 mismatch samples, worst | ≤ 0.7 LSB | 0.231 | 0.251 | 0.214 | extracted cells |
-| DNL | the same runs | ≤ 0.5 LSB | 0.161 | 0.177 | 0.148 | extracted cells |
-| full-scale current | codes 0 and 255 | 3.8–4.2 mA | 4.035 | 4.026 | 4.050 | extracted cells |
-| SFDR, 23.4375 MHz | 128 coherent samples, full scale | ≥ 50 dBc | 61.38 | 61.40 | 61.46 | extracted cells |
+| INL, endpoint fit | 10 mismatch samples, worst | ≤ 0.7 LSB | 0.292 | 0.323 | 0.266 | extracted core |
+| DNL | the same runs | ≤ 0.5 LSB | 0.189 | 0.210 | 0.172 | extracted core |
+| full-scale current | codes 0 and 255 | 3.8–4.2 mA | 4.035 | 4.026 | 4.050 | extracted core |
+| SFDR, 23.4375 MHz | 128 coherent samples, full scale | ≥ 50 dBc | 61.35 | 61.29 | 61.35 | extracted core |
 | the same, ideal 8-bit codes of that record | | | 61.38 | 61.38 | 61.38 | the codes |
-| the same, the DAC's own distortion | largest harmonic of output less ideal codes | | 73.5 | 83.0 | 87.1 | extracted cells |
-| the same, the model's own distortion | the same record on the model | | 74.4 | 86.6 | 79.6 | model |
-| SNDR, 23.4375 MHz | the same record | | 52.08 dB | 52.10 dB | 52.11 dB | extracted cells |
-| SFDR, 95.3125 MHz (stretch) | through ctrl, 50 ps maximum step | ≥ 45 dBc | 58.69 | | | extracted cells |
-| the same, the DAC's own distortion | 50 ps maximum step | | 58.69 | | | extracted cells |
-| SNDR near Nyquist (stretch) | 2,048 samples at 95.41 MHz, .noise estimate added | ≥ 47 dB | 47.43 | 47.54 | 47.51 | model |
-| the same without the noise estimate | | | 47.51 | 47.62 | 47.60 | model |
-| model against transistors, SFDR at 23.4 MHz | the sfdr23 record on both | ≤ 3 dB | 0.040 | 0.058 | 0.059 | model and extracted cells |
+| the same, the DAC's own distortion | largest harmonic of output less ideal codes | | 74.0 | 83.4 | 92.3 | extracted core |
+| the same, the model's own distortion | the same record on the model | | 70.4 | 82.3 | 94.6 | model |
+| SNDR, 23.4375 MHz | the same record | | 52.09 dB | 52.10 dB | 52.12 dB | extracted core |
+| SFDR, 95.3125 MHz (stretch) | through ctrl, 50 ps maximum step | ≥ 45 dBc | 58.64 | | | extracted macro |
+| the same, the DAC's own distortion | 50 ps maximum step | | 61.15 | | | extracted macro |
+| SNDR near Nyquist (stretch) | 2,048 samples at 95.41 MHz, .noise estimate added | ≥ 47 dB | 47.25 | 47.53 | 47.55 | model |
+| the same without the noise estimate | | | 47.33 | 47.61 | 47.64 | model |
+| model against transistors, SFDR at 23.4 MHz | the sfdr23 record on both | ≤ 3 dB | 0.040 | 0.130 | 0.052 | model and extracted core |
 | model's full-scale current | codes 0 and 255 | 3.8–4.2 mA | 4.035 | 4.026 | 4.050 | model |
-| glitch impulse, mid-scale carry 128 → 127 | func codes, differential output | | −0.110 pV·s | −0.126 pV·s | −0.110 pV·s | extracted cells |
-| glitch impulse, carries 15 → 16, 31 → 32, 47 → 48 | the same | | −0.010, −0.007, −0.006 pV·s | 0.002, 0.010, 0.012 pV·s | 0.011, 0.013, 0.014 pV·s | extracted cells |
-| cell-to-cell switching skew | delivered charge, binary against unary cells | ≤ 10 ps | 5.2 | 6.3 | 4.5 | extracted cells (`make skew`) |
-| power | 200 MS/s, 95.3125 MHz tone | ≤ 32 mW | 20.17 | | | extracted cells |
-| power-down AVDD current | 85 °C, clock stopped | ≤ 2 uA | 0.032 | 0.022 | 0.050 | extracted cells |
-| wake-up to 0.5 LSB of mid-scale | PD released, clock running | ≤ 1 us | 0.141 | 0.146 | 0.146 | extracted cells |
+| whole circuit, worst sampled error | 36 clocks from reset, 200 MS/s | ≤ 1 LSB | 0.009 | 0.010 | 0.010 | extracted macro |
+| glitch impulse, mid-scale carry 128 → 127 | func codes, differential output | | −0.050 pV·s | −0.077 pV·s | −0.055 pV·s | extracted macro |
+| glitch impulse, carries 15 → 16, 31 → 32, 47 → 48 | the same | | −0.056, −0.056, −0.056 pV·s | −0.033, −0.033, −0.032 pV·s | −0.045, −0.047, −0.048 pV·s | extracted macro |
+| cell-to-cell switching skew | delivered charge, binary against unary cells | ≤ 10 ps | 8.3 | 7.6 | 8.0 | extracted core (`make skew` on 3e70a1e's tree; not run again) |
+| power | 200 MS/s, 95.3125 MHz tone | ≤ 32 mW | 20.20 | | | extracted macro |
+| power-down AVDD current | 85 °C, clock stopped | ≤ 2 uA | 0.030 | 0.021 | 0.046 | extracted macro |
+| wake-up to 0.5 LSB of mid-scale | PD released, clock running | ≤ 1 us | 0.161 | 0.161 | 0.166 | extracted core |
 | unknown outputs after reset | | 0 | 0 | | | Icarus, RTL and gate level |
 | ctrl routed: violations | kit's OpenROAD flow | 0 | 0 | | | routed ctrl |
-| ctrl routed: setup and hold slack | slow and fast Liberty, 5 % derate | ≥ 0 ns | setup 0.080 (slow), hold 0.107 (fast) | | | routed ctrl, parasitics extracted |
-| layout | csarray, swdrv, each switch cell, clkdrv | | 101.65 × 168.27, 12.00 × 25.00, 12.00 × 20.60, 25.08 × 33.20 um | | | drawn |
+| ctrl routed: setup and hold slack | slow and fast Liberty, 5 % derate | ≥ 0 ns | setup 0.124 (slow), hold 0.072 (fast) | | | routed ctrl, parasitics extracted |
 
-All rows come from the CI run of commit 96bbb76 (`bash .ci/run` on a clean clone with an empty HOME,
-2026-12-23 03:59–04:40), except the skew, from `make skew` on the same tree. Every drawn block also
-passes the kit's DRC with no error and matches its schematic in LVS. The 23.4 MHz figure is set by the
-record's own quantisation (the ideal codes give 61.38 dBc), so the DAC's own distortion is given beside
-it. At 95.3125 MHz the own distortion also carries the bench's 50 ps step: on the schematic cells it
-read 69.1 dBc at 50 ps and 78.6 dBc in a 10 ps run of the same deck; no 10 ps run of the extracted
-cells was made. The glitch impulse is the area between V(OUTN) − V(OUTP) and an ideal step placed at
-CLK's falling edge plus the switching delay, read from the func run (50 ps maximum step, reltol 1e-3,
-so a coarse reading); 1 LSB held for 1 ns is 0.78 pV·s. On the schematic cells the mid-scale carry
-read −0.009 pV·s. The transistor SNDR figures are noiseless, because ngspice's devices are silent in
-transient. The model's near-Nyquist SNDR adds the output noise of one .noise run at code 0 (28.6 uV rms
-from fs/2048 to fs/2 at tt), where the bias noise reaches the output at full scale, so the estimate is
-the upper end over the codes.
+Every drawn block and the macro also pass the kit's DRC with no error and match their netlists in
+LVS. The 23.4 MHz figure is set by the record's own quantisation (the ideal codes give 61.38 dBc),
+so the DAC's own distortion is given beside it. At 95.3125 MHz the own distortion also carries the
+bench's 50 ps step: on the schematic cells it read 69.1 dBc at 50 ps and 78.6 dBc in a 10 ps run of
+the same deck; no 10 ps run of the extracted macro was made. The glitch impulse is the area between
+V(OUTN) − V(OUTP) and an ideal step placed at CLK's falling edge plus the switching delay, read from
+the func run (50 ps maximum step, reltol 1e-3, so a coarse reading); 1 LSB held for 1 ns is 0.78 pV·s.
+The transistor SNDR figures are noiseless, because ngspice's devices are silent in transient. The
+model's near-Nyquist SNDR adds the output noise of one .noise run at code 0 (28.5 uV rms from fs/2048
+to fs/2 at tt), where the bias noise reaches the output at full scale, so the estimate is the upper
+end over the codes.
+
+## Analog interface and pin loads
+
+These come from the same CI run: the IREF pin and the outputs from fullscale's two operating points
+(extracted core, IREF fed from an ideal 100 uA source, the outputs terminated by the bench's 50 ohm
+to AVDD on each side), the pin loads from the pins bench of `signoff/macro.toml` (extracted macro),
+and the noise densities from the model bench's .noise runs (extracted core, terminations' noise
+included; ngspice has no periodic noise analysis, so each is one operating point).
+
+| parameter | condition | tt | ss_cold | ff_hot | from |
+|---|---|---|---|---|---|
+| IREF pin voltage | 100 uA in | 2.049 V | 2.205 V | 1.891 V | extracted core |
+| room for the reference source, AVDD − V(IREF) | | 1.25 V | 0.80 V | 1.71 V | extracted core |
+| IREF small-signal resistance | 5 uA step | 3.44 kΩ | 3.15 kΩ | 3.75 kΩ | extracted macro |
+| OUTP, OUTN at code 0 | | 3.300, 3.199 V | 3.000, 2.895 V | 3.600, 3.504 V | extracted core |
+| OUTP, OUTN at code 255 | | 3.199, 3.300 V | 2.895, 3.000 V | 3.504, 3.600 V | extracted core |
+| output common mode | codes 0 and 255 | 3.250 V | 2.948 V | 3.552 V | extracted core |
+| differential swing | code 0 to 255 | 0.202 Vpp | 0.210 Vpp | 0.193 Vpp | extracted core |
+| input capacitance, D[4:0] | | 4.1–4.5 fF | 4.1–4.5 fF | 4.2–4.6 fF | extracted macro |
+| input capacitance, D[5], D[6], D[7] | | 10.0, 10.8, 7.7 fF | 10.0, 10.8, 7.6 fF | 10.1, 10.9, 7.8 fF | extracted macro |
+| input capacitance, CLK | ctrl, clkdrv and the macro's clock wire | 79.2 fF | 73.7 fF | 84.5 fF | extracted macro |
+| input capacitance, RST_N | | 66.9 fF | 65.2 fF | 68.5 fF | extracted macro |
+| input capacitance, PD | | 60.3 fF | 58.9 fF | 61.5 fF | extracted macro |
+| output noise density, V(OUTN) − V(OUTP), code 128 | 1 MHz, 10 MHz | 1.03, 1.00 nV/√Hz | 0.94, 0.91 nV/√Hz | 1.08, 1.06 nV/√Hz | extracted core |
+| the same at code 0 | 1 MHz, 10 MHz | 6.54, 5.08 nV/√Hz | 6.33, 5.05 nV/√Hz | 6.52, 4.90 nV/√Hz | extracted core |
+
+At code 0 every cell is on one side, so the bias lines' noise reaches the output at full scale; at
+code 128 it cancels between the two sides, and the 25 ohm a side of load and termination gives most
+of the 1 nV/√Hz. D[5] and D[6] carry the longest routes inside ctrl.
 
 ## Interface timing
 
 | parameter | slow | fast | from |
 |---|---|---|---|
-| D setup time to CLK rising | −0.70 ns | −0.31 ns | routed ctrl, OpenSTA, 5 % derate (`make input-timing`) |
-| D hold time after CLK rising | 0.99 ns | 0.42 ns | the same |
-| CLK rising to T/B at ctrl's pins | 1.62–2.10 ns | 0.68–0.87 ns | routed ctrl, flow bench |
-| latches' window at ctrl's pins (0.5 ns setup and 0.2 ns hold margin kept) | until 2.181 ns | from 0.567 ns | window bench, extracted cells |
+| D setup time to CLK rising | −0.64 ns | −0.28 ns | routed ctrl, OpenSTA, 5 % derate (`make input-timing`) |
+| D hold time after CLK rising | 0.92 ns | 0.40 ns | the same |
+| CLK rising to T/B at ctrl's pins | 1.52–2.07 ns | 0.64–0.87 ns | routed ctrl, flow bench |
+| latches' window at ctrl's pins (0.5 ns setup and 0.2 ns hold margin kept) | until 2.194 ns | from 0.568 ns | window bench, extracted macro |
 | latency | 1 clock | | func |
 
 A negative setup time means that D may settle after CLK's rise. The register's clock passes a launch
 delay inside ctrl, so the window in which D must be stable starts after the CLK edge, and we drive D
 from CLK's falling edge, half a period away. The slow and fast columns are the kit's Liberty corners
-(1.08 V at 125 °C, 1.32 V at −40 °C). The latches' window is measured on the whole circuit at the
+(1.08 V at 125 °C, 1.32 V at −40 °C). The latches' window is measured on the drawn macro at the
 crossings that bound it for those corners: ff devices at −40 °C with DVDD 1.32 V against the slowest
 clock driver (AVDD 3.0 V), and ss devices at 85 °C with DVDD 1.08 V against the fastest (AVDD 3.6 V).
 The code registered on a rising edge of CLK reaches the output from the next falling edge, and is
-sampled at the rising edge after that. The D times come from `make input-timing` on the block routed by
-`make flow`, run once on the ctrl of commit 089e3c7 (the flow's output constraints have changed since,
-so they were not run again), and the window from `make window` on the tree of CI's run of 96bbb76. The
-T/B arrivals are that run's flow bench.
+sampled at the rising edge after that. The window comes from `make window` on the macro of 64f2b25,
+whose ctrl was routed under the earlier output constraints (2.16 ns, 30 fF); its pins and the macro's
+wires are the same as in the CI run; the D times come from `make input-timing` on the block `make flow` routed from the
+tree of 6b84486, and the T/B arrivals from CI's flow bench.
 
 ## Power-down and wake-up
 
@@ -182,8 +210,8 @@ macro.
 `make model-example CORNER=tt` runs model/example_tb.sv in Icarus: reset, codes 0 and 255, then a
 15.625 MHz tone of 64 codes at 200 MS/s. A code registered on CLK's rising edge reaches the outputs
 at the falling edge that follows, and the example reads them just before the next rising edge. On
-the committed files it gives the figures below (model; parameters from `signoff sim ... model` runs
-on the drawn core at 7e96cdc for tt, 2f93866 for ss_cold and 2dc21f1 for ff_hot).
+the committed files it gives the figures below (model; the files are written from the model bench of
+the CI run of 6b84486, whose block runs simulate the extracted core).
 
 | corner | AVDD (V) | V(OUTN) − V(OUTP) at code 255 (mV) | load a side, with termination (ohm) | full scale (mA) | common mode (V) |
 |---|---|---|---|---|---|
@@ -199,12 +227,13 @@ on the drawn core at 7e96cdc for tt, 2f93866 for ss_cold and 2dc21f1 for ff_hot)
 ![SFDR and SNDR against output frequency on the model](model_sweep.png)
 ![wake-up at the three corners](wakeup.png)
 ![whole circuit at tt](func_tt.png)
+![the drawn macro](monsteer.png)
 ![the drawn unit array](csarray.png)
 ![one driver on its switch cell, as the cell row places them](cellrow.png)
 
-`make plots` (doc/plots.py) draws the transistor curves from the CI run's folders: INL and DNL, both
-spectra, the wake-up and the whole circuit, all from the extracted cells (CI run of 96bbb76). The curve
-against frequency is the model at each corner (`make model-sweep`, doc/model_sweep.md), 1,024 coherent
-samples a point, from the model runs of CI's run of c7d55a9, with the schematic cells (not run again).
-Its 95.3125 MHz point on the sfdr95 vector gave 58.76 dBc against 58.63 dBc from the transistors at tt
-in that CI run.
+`make plots` (doc/plots.py) draws the transistor curves from the CI run's folders (CI run of
+6b84486): INL and DNL and the 23.4375 MHz spectrum (extracted core), the 95.3125 MHz spectrum and the
+whole circuit (extracted macro), and the wake-up (extracted core). The curve against frequency is the
+model at each corner (`make model-sweep`, doc/model_sweep.md), 1,024 coherent samples a point, from
+the model runs of CI's run of c7d55a9, with the schematic cells (not run again). Its 95.3125 MHz
+point on the sfdr95 vector gave 58.76 dBc against 58.63 dBc from the transistors at tt in that CI run.

@@ -3,10 +3,45 @@
 Every drawn block (the unit array csarray, the driver swdrv, the five switch cells, the clock driver
 clkdrv, bias and rload) is simulated from its layout, extracted by Magic with capacitance only, and
 every bench on dac_core simulates the drawn core's flat extraction, routes included ("extracted core").
-The CI table below is still the run of 96bbb76, on the leaves' extractions with the routes estimated
-("extracted cells"); the drawn core's CI figures are in the next section and in the README. Figures
+Every bench on monsteer simulates the drawn macro's flat extraction ("extracted macro"), ctrl's
+routed standard cells included. The CI table below is still the run of 96bbb76, on the leaves'
+extractions with the routes estimated ("extracted cells"); the drawn macro's and the drawn core's CI
+figures are in the next two sections and in the README. Figures
 marked "model" come from the real-number model with its parameters from block runs at the same
 corner. Each table names the command that printed it.
+
+## What the macro moved (drawn macro, CI run of 6b84486)
+
+"Before" is the CI run of 3e70a1e: the drawn core, with ctrl as its standard-cell schematic and the
+wires between the blocks estimated (15 fF a code line, 30 fF on CLK, 100 fF an output). "After" is
+`bash .ci/run` on a clean clone of 6b84486 (2026-12-23 16:30–17:07, every configuration SIGNOFF
+PASS), where every bench on monsteer simulates the macro's flat extraction, unless the row names
+another run. Between the two, ctrl was placed again as wide as the 19 columns, with its pins fixed
+over the drivers' inputs, and its launch buffer became a buf_4.
+
+| figure | before | after | run of the after figure |
+|---|---|---|---|
+| whole circuit, worst sampled error (LSB) | 0.009–0.010 | 0.009–0.010 | CI |
+| latch setup, worst (ns), ss_cold | 0.77 | 0.71 | CI |
+| latch hold, worst (ns), ff_hot | 0.43 | 0.44 | CI |
+| latch hold, DVDD 1.32 V with AVDD 3.0 V (ns) | 0.35 | 0.35 | CI |
+| latch setup, DVDD 1.08 V with AVDD 3.6 V (ns) | 0.78 | 0.71 | CI |
+| glitch 128→127 (pV·s), tt / ss_cold | −0.072 / −0.095 | −0.050 / −0.077 | CI |
+| SFDR at 95.3125 MHz (dBc), own distortion | 58.41, 59.85 | 58.64, 61.15 | CI |
+| power (mW) | 20.18 | 20.20 | CI |
+| power-down AVDD current (uA), worst | 0.046 | 0.046 | CI |
+| latches' window at ctrl's pins (ns) | 0.566–2.163 | 0.568–2.194 | `make window` on 64f2b25 |
+| flow slack, setup / hold (ns) | 0.060 / 0.107 | 0.124 / 0.072 | CI |
+| T/B arrivals at ctrl's pins, slow / fast (ns) | 1.62–2.10 / 0.68–0.87 | 1.52–2.07 / 0.64–0.87 | CI |
+| CLK pin capacitance at tt (fF) | 92.4 (30 fF estimate, schematic ctrl) | 79.2 | `make pins` before; CI (macro.toml) after |
+| D[6] pin capacitance at tt (fF) | 1.72 (schematic ctrl) | 10.8 | the same |
+| CI CPU-minutes | 187.7 | 222.6 on a slower hour | CI |
+
+The code lines are now 8.5 to 11.2 fF each in the extraction (ctrl's own route to its pin 1.6 to 4.5
+fF of it), against the 15 fF estimated, so flow/ctrl.sdc loads them with 25 fF (route and the
+drivers' input). The setup margin at ss_cold lost 0.06 ns although the lines come earlier at the
+flow's slow corner. This was not traced; the first suspect is ctrl's standard cells, which now carry
+their own extracted capacitance where the schematic had none.
 
 ## What the routes moved (drawn core, CI run of 3e70a1e)
 
