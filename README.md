@@ -228,7 +228,8 @@ setup and hold times at ctrl's pins are −0.637 / 0.923 ns (slow) and −0.283 
 change the core, and it read 8.3 / 7.6 / 8.0 ps on the drawn core (CI run of 3e70a1e's tree).
 
 Only `SIGNOFF PASS` is signed off. `signoff/pending`, which CI prints, lists what is not met or not
-built yet: the CI's CPU time (ci_cpu).
+built yet: the CI's CPU time (ci_cpu), and VLO's loop bench, which still takes the routes from bias
+to the cell row as estimates (vloloop_routes).
 
 ![func at tt](doc/func_tt.png)
 ![sfdr23 at tt](doc/sfdr23_tt.png)
