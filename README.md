@@ -362,15 +362,24 @@ the sweep.
 
 - `xschem/` leaf cells (.sch, .sym); `spice/` the hand-written levels above them;
   `layout/` the drawn blocks' Magic scripts (csarray, swdrv, cellsw for the five switch cells,
-  clkdrv, bias, rload, and dac_core, which places them), the pictures' scripts and the array's
-  source-line network;
-  `rtl/` the logic; `scripts/` its synthesis and SPICE writer; `flow/` its OpenROAD flow.
-- `model/` the real-number model (SystemVerilog); `benches/model.tcl` its bench.
+  clkdrv, bias, rload, and dac_core, which places them; monsteer, the macro, which places dac_core,
+  rload and ctrl's routed block; digisub_pair, the two-ground trial), `macro_views.tcl` (the macro's
+  GDS and LEF), the pictures' scripts and the array's source-line network;
+  `rtl/` the logic; `scripts/` its synthesis and SPICE writer; `flow/` its OpenROAD flow (pins.tcl
+  fixes ctrl's pins for the macro, pdn.tcl its supply grid).
+- `model/` the real-number model (SystemVerilog); `benches/model.tcl` its bench. `monsteer_model` has
+  the macro's pins CLK, RST_N, PD, D[7:0], OUTP and OUTN (OUTP and OUTN as real voltages); the supplies
+  and IREF are left out, because its parameter file fixes AVDD and the cells' currents at one corner.
+  `model/params/monsteer_tt.txt`, `_ss_cold` and `_ff_hot` are its parameter files
+  (`+model_params=FILE`), written by `model/write_params.py` from the model bench of the CI run of
+  6b84486 (extracted core); their loads include the bench's 50 ohm and 2 pF termination.
+  `model/example_tb.sv` places the model as a system designer would (`make model-example`).
 - `benches/` ngspice decks, one per row's bench, the logic's and the model's testbenches and run
   scripts, and `make_stimuli.py`, which writes `benches/stim/`.
 - `measure/` INL/DNL, SFDR/SNDR, sampled function and glitch impulse, wake-up, latch timing and window, and the model's
   parameters (Python, numpy), tested by `tests/`.
-- `signoff/` the configurations (monsteer.toml; csarray, swdrv, cellsw, clkdrv, bias, rload and
-  dac_core, one for each drawn block; crossings/ for `make crossings`), the
+- `signoff/` the configurations (monsteer.toml; macro.toml for the drawn macro; csarray, swdrv,
+  cellsw, clkdrv, bias, rload, dac_core and digisub_pair, one for each drawn block; crossings/ for
+  `make crossings`), the
   locked limits and the pending list; `tests/faults/` the planted faults.
 - `doc/` the datasheet, the design review, the design failures met, and the last runs' figures.
