@@ -3,7 +3,8 @@
 An 8-bit, 200 MS/s segmented (4 + 4) current-steering DAC hard macro on IHP SG13G2, for the transmit
 baseband of a low-IF radio. Differential 4 mA full scale into on-chip rppd 50 ohm loads, 3.0–3.6 V
 analog and 1.08–1.32 V logic supplies, −40 to 85 C, no trim. It sleeps between bursts: a power-down
-input parks every bias line, and the macro wakes to a settled mid-scale output within 1 us.
+input parks every bias line, and the macro wakes to a settled mid-scale output within 1 us when IREF
+comes from a current source with no capacitor on the pin.
 
 What sets it apart is its synchronized switch driver (after Van den Bosch et al., "A 10-bit
 1-GSample/s Nyquist Current-Steering CMOS D/A Converter", section D, "The synchronization block"): a
@@ -168,13 +169,13 @@ corner. No bench simulates a schematic of a drawn block or an estimated wire.
 | DNL, same runs | ≤ 0.5 LSB | 0.210 LSB (0.081–0.210) | ss_cold, sample 1 | extracted core |
 | SFDR, 23.4375 MHz, 128 samples, full scale | ≥ 50 dBc | 61.29 dBc (61.29–61.35); the ideal held vector gives 61.38, the DAC's own distortion is 74.0 / 83.4 / 92.3 dBc at tt / ss_cold / ff_hot | ss_cold | extracted core |
 | full-scale current | 3.8–4.2 mA | 4.026–4.050 mA | ss_cold | extracted core |
-| wake-up to 0.5 LSB of mid-scale | ≤ 1 us | 0.166 us (0.161–0.166) | ff_hot | extracted core |
+| wake-up to 0.5 LSB of mid-scale, IREF from an ideal source | ≤ 1 us | 0.166 us (0.161–0.166) | ff_hot | extracted core |
 | AVDD current in power-down, 85 C | ≤ 2 uA | 0.046 uA (0.021–0.046) | ff_hot | extracted macro |
 | power, 95.3125 MHz tone | ≤ 32 mW | 20.2 mW | tt | extracted macro |
 | whole circuit, worst sampled error (func_tt, func) | ≤ 1 LSB | 0.010 LSB (0.009–0.010) | ss_cold | extracted macro |
 | stability of VLO's recharge loop, worst phase margin | ≥ 45° | 53.9° (53.9–56.2) | ss_cold | extracted bias and array |
 | model against transistors, SFDR at 23.4375 MHz (model_agreement) | ≤ 3 dB | 0.130 dB (0.040–0.130) | ss_cold | model and extracted core |
-| stretch: SFDR at 95.3125 MHz | ≥ 45 dBc | 58.64 dBc; own distortion 61.15 dBc at the bench's 50 ps step | tt | extracted macro |
+| stretch: SFDR at 95.3125 MHz | ≥ 45 dBc | 58.64 dBc; like the 23.4375 MHz figure it is set by its record's quantisation and the hold's sinc (the record's ideal held codes give 58.90 dBc), so another record of the same tone can read several dB lower; own distortion 61.15 dBc at the bench's 50 ps step | tt | extracted macro |
 | stretch: SNDR near Nyquist, 2,048 samples at 95.41 MHz | ≥ 47 dB | 47.25 dB (47.25–47.55) with a .noise estimate | tt | model |
 | logic bench: every code and a seeded random sequence, RTL and gate level (logic_bench) | 0 failures | 0 | | Icarus, RTL and Yosys netlist |
 | reset test: unknown outputs after reset, RTL and gate level (logic_reset) | 0 | 0 | | Icarus, RTL and Yosys netlist |

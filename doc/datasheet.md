@@ -66,7 +66,7 @@ does not carry.
 | DVDD | 1.08 | 1.2 | 1.32 | V |
 | junction temperature | −40 | 27 | 85 | °C |
 | clock frequency | | 200 | | MHz |
-| IREF | | 100 | | uA |
+| IREF, from a current source with no decoupling capacitor on the pin | | 100 | | uA |
 | termination (bench) | | 50 ohm and 2 pF a side to AVDD | | |
 
 The three corners that every figure below was run at are tt (3.3 V, 1.2 V, 27 °C), ss_cold (ss devices,
@@ -106,16 +106,20 @@ at the same corner. Mismatch rows take the worst of 10 fixed-seed samples a corn
 | cell-to-cell switching skew | delivered charge, binary against unary cells | ≤ 10 ps | 8.3 | 7.6 | 8.0 | extracted core (`make skew` on 3e70a1e's tree; not run again) |
 | power | 200 MS/s, 95.3125 MHz tone | ≤ 32 mW | 20.20 | | | extracted macro |
 | power-down AVDD current | 85 °C, clock stopped | ≤ 2 uA | 0.030 | 0.021 | 0.046 | extracted macro |
-| wake-up to 0.5 LSB of mid-scale | PD released, clock running | ≤ 1 us | 0.161 | 0.161 | 0.166 | extracted core |
+| wake-up to 0.5 LSB of mid-scale | PD released, clock running, IREF from an ideal 100 uA source | ≤ 1 us | 0.161 | 0.161 | 0.166 | extracted core |
 | unknown outputs after reset | | 0 | 0 | | | Icarus, RTL and gate level |
 | ctrl routed: violations | kit's OpenROAD flow | 0 | 0 | | | routed ctrl |
 | ctrl routed: setup and hold slack | slow and fast Liberty, 5 % derate | ≥ 0 ns | setup 0.124 (slow), hold 0.072 (fast) | | | routed ctrl, parasitics extracted |
 
 Every drawn block and the macro also pass the kit's DRC with no error and match their netlists in
 LVS. The 23.4 MHz figure is set by the record's own quantisation (the ideal codes give 61.38 dBc),
-so the DAC's own distortion is given beside it. At 95.3125 MHz the own distortion also carries the
-bench's 50 ps step: on the schematic cells it read 69.1 dBc at 50 ps and 78.6 dBc in a 10 ps run of
-the same deck; no 10 ps run of the extracted macro was made. The glitch impulse is the area between
+so the DAC's own distortion is given beside it. The 95.3125 MHz figure, like the 23.4 MHz one, is
+set by its record's quantisation and by the hold's sinc, which lowers the carrier against the
+largest spur: the record's ideal codes give 61.32 dBc sampled and 58.90 dBc each held for a sample
+(computed from the codes alone), so another record of the same tone can read several dB lower. The
+own distortion at 95.3125 MHz also carries the bench's 50 ps step: on the schematic cells it read
+69.1 dBc at 50 ps and 78.6 dBc in a 10 ps run of the same deck; no 10 ps run of the extracted macro
+was made. The glitch impulse is the area between
 V(OUTN) − V(OUTP) and an ideal step placed at CLK's falling edge plus the switching delay, read from
 the func run (50 ps maximum step, reltol 1e-3, so a coarse reading); 1 LSB held for 1 ns is 0.78 pV·s.
 The transistor SNDR figures are noiseless, because ngspice's devices are silent in transient. The
@@ -180,6 +184,9 @@ tree of 6b84486, and the T/B arrivals from CI's flow bench.
    no array current flows and every switch gate sits at a defined level.
 2. Stop CLK if wanted. The AVDD current is then leakage only.
 3. Release PD with CLK running. The output is within 0.5 LSB of a held mid-scale code after t_wake.
+
+PD holds IREF at AVSS, so any capacitance on IREF is recharged by the reference current after release
+and adds at least C × V(IREF) / 100 uA to t_wake (about 20 ns a picofarad at tt).
 
 Power and the power-down current are in the table above (power, pd_current), and the wake-up figure is
 the wakeup row.
