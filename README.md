@@ -300,7 +300,8 @@ yardstick, sfdr23 at tt run alone on the drawn core's extraction, took 5.33 CPU-
 right after CI. At 3e70a1e's speed the same CI comes to 186 to 196 CPU-minutes. The CI run of
 483aab0 (2026-12-24 05:23–06:13, the same benches; only documents changed) took 2,984 s and 298.6
 CPU-minutes (17,804 s user and 112 s system), and the yardstick right after it took 7.59 CPU-minutes
-(454.1 s user), 1.42 times 6b84486's, so at 6b84486's speed that run comes to about 210. Every bench on the
+(454.1 s user), 1.42 times the 5.33 after 6b84486's run, so at that run's speed it comes to about
+210. Every bench on the
 macro (func, sfdr95, pdcurrent, pins) runs on the macro's flat extraction, every other bench on
 dac_core on the core's.
 
